@@ -1,0 +1,65 @@
+Shrydo powerup: VIN ramped from zero in 2 us with EN tied to VIN
+* ----------------------------------------------------------------------
+* powerup.sp   supply ramp start-up at full load
+* ----------------------------------------------------------------------
+
+.include ../cells/shrydo.spice
+
+.param tramp=2u tstop=33u
+
+VSUP vsup 0 pwl(0 0 {tramp} {vdd})
+RSUP vsup vin 1
+REN vsup en 50
+VREF refp 0 pulse(0 {vdd} 0.13u 1n 1n 199n 400n)
+RREF refp refclk 50
+VLEV lev 0 {vdd}
+
+RLOAD vout 0 {1.85*vdd/200u}
+CLOAD vout 0 20p
+CREADY ready 0 20f
+
+XDUT vin 0 vout en refclk ready shrydo
+
+.tran 0.2n {tstop} 0 1n
+.save v(vin) v(vout) v(ready) v(lev) v(xdut.clk)
++ v(xdut.vhigh) v(xdut.xcore.top) v(xdut.xcore.bot) v(xdut.gtp)
+
+.control
+run
+let vmid = v(lev)[0]/2
+
+* ready and VOUT from the start of the ramp
+meas tran tready when v(ready)=$&vmid rise=1
+let t1 = tready + 3u
+let t2 = tready + 4.5u
+meas tran vout_avg avg v(vout) from=$&t1 to=$&t2
+let v90 = 0.9*vout_avg
+meas tran tset when v(vout)=$&v90 rise=1
+let tlast = tready*(tready ge tset) + tset*(tset gt tready)
+let start_us = tlast*1e6
+
+* calibrated clock
+let tb = tready + 1u
+meas tran tc1 when v(xdut.clk)=$&vmid rise=1 td=$&tb
+meas tran tc2 when v(xdut.clk)=$&vmid rise=21 td=$&tb
+let f_cal_mhz = 20/(tc2 - tc1)/1e6
+let cal_error_pct = abs(f_cal_mhz/10 - 1)*100
+
+* PMOS junctions and VHIGH over the whole ramp
+let fw1 = v(xdut.xcore.top) - v(xdut.vhigh)
+let fw2 = v(vout) - v(xdut.vhigh)
+let fw3 = v(vin) - v(xdut.vhigh)
+let fw4 = v(xdut.xcore.bot) - v(vin)
+let fw5 = v(xdut.gtp) - v(xdut.vhigh)
+let fwd_bias_v = vecmax(fw1)
+let fwd_bias_v = fwd_bias_v*(fwd_bias_v ge vecmax(fw2)) + vecmax(fw2)*(vecmax(fw2) gt fwd_bias_v)
+let fwd_bias_v = fwd_bias_v*(fwd_bias_v ge vecmax(fw3)) + vecmax(fw3)*(vecmax(fw3) gt fwd_bias_v)
+let fwd_bias_v = fwd_bias_v*(fwd_bias_v ge vecmax(fw4)) + vecmax(fw4)*(vecmax(fw4) gt fwd_bias_v)
+let fwd_bias_v = fwd_bias_v*(fwd_bias_v ge vecmax(fw5)) + vecmax(fw5)*(vecmax(fw5) gt fwd_bias_v)
+let higher = v(vin)*(v(vin) ge v(vout)) + v(vout)*(v(vout) gt v(vin))
+let short = higher - v(xdut.vhigh)
+let vhigh_short_v = vecmax(short)
+
+print start_us cal_error_pct f_cal_mhz fwd_bias_v vhigh_short_v
+.endc
+.end

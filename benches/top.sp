@@ -1,0 +1,80 @@
+Shrydo top: enable to 5 us after READY at 200 uA
+* ----------------------------------------------------------------------
+* top.sp   whole circuit from enable at full load
+* ----------------------------------------------------------------------
+
+.include ../cells/shrydo.spice
+
+.param ten=0.5u tstop=32u
+
+* supplies and stimuli
+VSUP vsup 0 {vdd}
+RSUP vsup vin 1
+VEN enp 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+REN enp en 50
+VREF refp 0 pulse(0 {vdd} 0.13u 1n 1n 199n 400n)
+RREF refp refclk 50
+VLEV lev 0 {vdd}
+
+* load at 200 uA where VOUT meets its limit
+RLOAD vout 0 {1.85*vdd/200u}
+CLOAD vout 0 20p
+CREADY ready 0 20f
+
+XDUT vin 0 vout en refclk ready shrydo
+
+.tran 0.2n {tstop} 0 1n
+.save v(vin) v(vout) v(en) v(ready) i(vsup) v(lev)
++ v(xdut.vhigh) v(xdut.xcore.top) v(xdut.xcore.bot) v(xdut.gtp)
++ v(xdut.xboost.la) v(xdut.xboost.lb) v(xdut.xboost.lc)
++ v(xdut.xstart.d2) v(xdut.xstart.d2b)
+
+.control
+run
+let vnom = v(lev)[0]
+let vmid = vnom/2
+
+* timing from enable
+meas tran ten when v(en)=$&vmid rise=1
+meas tran tready when v(ready)=$&vmid rise=1
+let t1 = tready + 3u
+let t2 = tready + 5u
+
+* output over the last 2 us
+meas tran vout_avg avg v(vout) from=$&t1 to=$&t2
+meas tran vin_avg avg v(vin) from=$&t1 to=$&t2
+meas tran vout_pp pp v(vout) from=$&t1 to=$&t2
+let vout_ratio = vout_avg/vin_avg
+let ripple_mv = vout_pp*1000
+
+* analog efficiency, logic supply not included
+let pload = v(vout)*v(vout)/(1.85*vnom/200u)
+let psup = -v(vin)*i(vsup)
+meas tran pout avg pload from=$&t1 to=$&t2
+meas tran pin avg psup from=$&t1 to=$&t2
+let efficiency_analog_pct = 100*pout/pin
+
+* settling to 90% of the final VOUT
+let v90 = 0.9*vout_avg
+meas tran tset when v(vout)=$&v90 rise=1
+let ready_us = (tready - ten)*1e6
+let settle_us = (tset - ten)*1e6
+
+* PMOS junctions against their wells, and VHIGH against the higher rail
+let fw1 = v(xdut.xcore.top) - v(xdut.vhigh)
+let fw2 = v(vout) - v(xdut.vhigh)
+let fw3 = v(vin) - v(xdut.vhigh)
+let fw4 = v(xdut.xcore.bot) - v(vin)
+let fw5 = v(xdut.gtp) - v(xdut.vhigh)
+let fwd_bias_v = vecmax(fw1)
+let fwd_bias_v = fwd_bias_v*(fwd_bias_v ge vecmax(fw2)) + vecmax(fw2)*(vecmax(fw2) gt fwd_bias_v)
+let fwd_bias_v = fwd_bias_v*(fwd_bias_v ge vecmax(fw3)) + vecmax(fw3)*(vecmax(fw3) gt fwd_bias_v)
+let fwd_bias_v = fwd_bias_v*(fwd_bias_v ge vecmax(fw4)) + vecmax(fw4)*(vecmax(fw4) gt fwd_bias_v)
+let fwd_bias_v = fwd_bias_v*(fwd_bias_v ge vecmax(fw5)) + vecmax(fw5)*(vecmax(fw5) gt fwd_bias_v)
+let higher = v(vin)*(v(vin) ge v(vout)) + v(vout)*(v(vout) gt v(vin))
+let short = higher - v(xdut.vhigh)
+let vhigh_short_v = vecmax(short)
+
+print vout_ratio ripple_mv efficiency_analog_pct ready_us settle_us fwd_bias_v vhigh_short_v
+.endc
+.end

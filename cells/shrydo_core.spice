@@ -1,0 +1,61 @@
+* ----------------------------------------------------------------------
+* shrydo_core.spice   four-switch doubler core with on-chip capacitors
+* ----------------------------------------------------------------------
+
+.subckt shrydo_core VIN VSS VOUT VHIGH GBN GBP GBS GTN GTP
+
+* ----------------------------------------------------------------------
+* Switches
+* ----------------------------------------------------------------------
+
+* The pump runs near its slow-switching limit (660 ohm at ss_cold), so
+* the switches are sized for gate charge rather than on-resistance.
+* Halving all four moved VOUT by under 2 mV at ss_cold and ff_hot.
+
+* MBN: 10 ohm at ss_cold with VGS = VIN (790 ohm um)
+XMBN BOT GBN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
++ ad=11.6 as=13.05 pd=84.6 ps=95.2
+* MBP: 15 ohm at ss_cold (5.4 kohm um); hvt because the standard pfet
+* at l = 0.15 leaks 1.7 uA per 10 um at ff_hot
+XMBP BOT GBP VIN VIN sky130_fd_pr__pfet_01v8_hvt w=360 l=0.15 nf=36
++ ad=52.2 as=55.1 pd=370.4 ps=391.0
+* MBS: soft-start switch beside MBP, 150 to 230 ohm keeps the first
+* transfers near 10 mA so MTP's drain stays within 0.25 V of its well
+XMBS BOT GBS VIN VIN sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 nf=4
++ ad=3.48 as=5.22 pd=25.2 ps=37.7
+* MTN: 57 ohm at ss_cold, gate near 1.9 VIN, body at VSS (14.8 kohm um)
+XMTN TOP GTN VIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=260 l=0.5 nf=26
++ ad=37.7 as=40.6 pd=267.5 ps=288.1
+* MTP: 46 ohm at ss_cold with VSG = VOUT (7.4 kohm um)
+XMTP TOP GTP VOUT VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16
++ ad=23.2 as=26.1 pd=164.6 ps=185.2
+
+* ----------------------------------------------------------------------
+* Capacitors
+* ----------------------------------------------------------------------
+
+* flying capacitor, 83 units of 30 x 30 um, bottom plate toward the switches
+XCFLY TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=83
+* output capacitor, 444 units, bottom plate on VSS
+XCOUT VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=444
+
+* ----------------------------------------------------------------------
+* Wire load estimates
+* ----------------------------------------------------------------------
+
+* CFLY bottom plate, metal3 over 0.075 mm2 of field with fringe
+CWBOT BOT VSS 1.1p
+* top plate, switch drains and the metal4 strap
+CWTOP TOP VSS 0.35p
+* VOUT strap across the COUT array
+CWOUT VOUT VSS 0.5p
+* gate straps of the switches
+CWGBN GBN VSS 40f
+CWGBP GBP VSS 60f
+CWGBS GBS VSS 20f
+CWGTN GTN VSS 60f
+CWGTP GTP VSS 60f
+* MTP n-well to substrate, about 300 um2 of well
+CWWELL VHIGH VSS 0.1p
+
+.ends shrydo_core

@@ -1,0 +1,127 @@
+* ----------------------------------------------------------------------
+* shrydo_phase.spice   non-overlapping two-phase generator and drivers
+* ----------------------------------------------------------------------
+
+.subckt shrydo_phase VIN VSS CLK SOFT GBN GBP GBS A1 A2
+
+* ----------------------------------------------------------------------
+* Non-overlap core, phase 1 while CLK is low
+* ----------------------------------------------------------------------
+
+XICKN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XICKP CLKB CLK VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* P1 = NOR(CLK, D2)
+XN1A P1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XN1B P1 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XP1A N1 CLK VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1B P1 D2 N1 VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* P2 = NOR(CLKB, D1)
+XN2A P2 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XN2B P2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XP2A N2 CLKB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2B P2 D1 N2 VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* dead-time delays, four long-channel inverters each, about 5 ns at tt
+XDL1 P1 D1 VIN VSS shrydo_phase_delay
+XDL2 P2 D2 VIN VSS shrydo_phase_delay
+
+* ----------------------------------------------------------------------
+* Phase 1 outputs: MBN gate and the booster's MTN channel
+* ----------------------------------------------------------------------
+
+XB1 P1 GBN VIN VSS shrydo_phase_buf_mbn
+XB2 P1 A1 VIN VSS shrydo_phase_buf_small
+
+* ----------------------------------------------------------------------
+* Phase 2 outputs: the booster's MTP channel, then MBS and MBP
+* ----------------------------------------------------------------------
+
+XB3 P2 A2 VIN VSS shrydo_phase_buf_small
+
+* MBP closes 3 ns after A2 rises and opens as soon as P2 falls
+XDL3 P2 P2D VIN VSS shrydo_phase_short
+XG1N GX P2 G1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG2N G1 P2D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG1P GX P2 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG2P GX P2D VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* GX low means MBP on
+XH1N GXB GX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XH1P GXB GX VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* soft switch MBS follows every phase 2
+XS1N GBS GXB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1P GBS GXB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* MBP is held open while SOFT is high, GM = NAND(GXB, SOFTB)
+XM1N GM GXB GM1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2N GM1 SOFTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1P GM GXB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2P GM SOFTB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XISN SOFTB SOFT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XISP SOFTB SOFT VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* two stages to MBP's gate
+XE1N GY GM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XE1P GY GM VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 0.75 pF of MBP gate in about 1 ns each way
+XE3P GBP GY VIN VIN sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=4
++ ad=2.9 as=4.35 pd=20.6 ps=30.9
+XE3N GBP GY VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
++ ad=1.16 as=2.32 pd=8.6 ps=17.2
+
+* wire load estimates
+CWA1 A1 VSS 20f
+CWA2 A2 VSS 20f
+
+.ends shrydo_phase
+
+* ----------------------------------------------------------------------
+* Delay of four long-channel inverters, non-inverting
+* ----------------------------------------------------------------------
+
+.subckt shrydo_phase_delay IN OUT VIN VSS
+* L = 2 um sets about 1 ns a stage at tt
+XN1 X1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP1 X1 IN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 X2 X1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP2 X2 X1 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3 X3 X2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP3 X3 X2 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN4 OUT X3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP4 OUT X3 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends shrydo_phase_delay
+
+* ----------------------------------------------------------------------
+* Delay of two long-channel inverters, non-inverting
+* ----------------------------------------------------------------------
+
+.subckt shrydo_phase_short IN OUT VIN VSS
+XN1 X1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP1 X1 IN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 OUT X1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP2 OUT X1 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends shrydo_phase_short
+
+* ----------------------------------------------------------------------
+* Buffer to MBN's gate, 0.2 pF in about 1 ns
+* ----------------------------------------------------------------------
+
+.subckt shrydo_phase_buf_mbn IN OUT VIN VSS
+XN1 X1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 X1 IN VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 OUT X1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2 OUT X1 VIN VIN sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+.ends shrydo_phase_buf_mbn
+
+* ----------------------------------------------------------------------
+* Buffer to a booster input, about 50 fF
+* ----------------------------------------------------------------------
+
+.subckt shrydo_phase_buf_small IN OUT VIN VSS
+XN1 X1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XP1 X1 IN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 OUT X1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 OUT X1 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends shrydo_phase_buf_small

@@ -1,0 +1,76 @@
+=====================
+Shrydo design notes
+=====================
+
+Each entry is a design failure met while building the first cut, with its cause and the fix that went in. Figures name the run that showed them.
+
+1 Doubler core and drivers
+==========================
+
+1.1 Bottom-plate PMOS leakage at ff_hot
+---------------------------------------
+The first core used a 540 um pfet_01v8 at L = 0.15 um for MBP. With ideal gate drives the analog efficiency at ff_hot was 63.4 %, against 72 % at tt. A DC run of the switch alone at ff_hot showed 91 uA of off-state leakage at VSD = VIN, about half of which is lost every cycle. The same device at L = 0.18 um leaks 0.6 uA and the hvt device 0.05 uA. MBP, MBS and the large driver PMOS in the phase generator and booster were moved to pfet_01v8_hvt, with MBP widened to 600 um for the same on-resistance at ss_cold. The efficiency at ff_hot rose to 67.9 % in the same run.
+
+1.2 Dead time shorter than the booster delay
+--------------------------------------------
+With delay inverters of L = 1 um the dead time was about 2 ns, and at the start of phase 2 MBP's gate crossed its threshold only 0.15 ns after MTP's at ff_hot. The top plate could then rise above VOUT while MTP was still open. The delay inverters were lengthened to L = 2 um, and MBP's turn-on was delayed by a further two-stage delay, which gives 2 to 2.4 ns between MTP and MBP closing at every corner run (tt, ss_cold, ff_hot) with ideal clocks.
+
+1.3 Inverted MBP gate sense
+---------------------------
+The first MBP gate path had three inversions after the NAND that combines P2 and its delayed copy, which would have opened MBP in phase 2. It was found by reading the netlist before simulation and cut to two stages.
+
+1.4 Soft start through a slow gate
+----------------------------------
+The first soft start discharged MBP's gate through a weak NMOS. At tt and ff_hot the gate still crossed threshold within 10 to 20 ns, the first transfers reached about 20 mA, and MTP's drain rose 0.46 V above its well. At ss_cold the same device was so weak that VOUT was still 0.17 V short of its final value when SOFT fell, and the release gave another 0.46 V. MBP is now held open while SOFT is high, and a separate 24 um switch (MBS) beside it carries every phase 2. With ideal clocks the largest forward bias became 0.12 to 0.15 V during SOFT and 0.17 to 0.26 V at its release.
+
+2 Start-up block
+================
+
+The failures below were met while the start-up block was sized on its own sweep bench (benches/blocks/start_sweep.sp).
+
+2.1 Reset released too late at ss_cold
+--------------------------------------
+The 5 V PMOS of the stage after the detector set the trip at VIN - abs(Vtp), and abs(Vtp) is 1.1 V at ss_cold, so the reset did not release at 1.6 V. The PMOS gate was tied to VSS so that the NMOS threshold sets the trip, and the detector NMOS was shortened from L = 12 to L = 8 um.
+
+2.2 VHIGH held low on the ff_hot ramp
+-------------------------------------
+At low VHIGH the comparator stages had no defined state, and the 800 um VOUT-side switch leaked VHIGH into the precharging VOUT, leaving a 0.31 V shortfall. An NMOS gated by the reset detector now holds that switch's driver off until the reset trips.
+
+2.3 Slow comparator
+-------------------
+At 1 uA the comparator switched at +81 and -107 mV on a 1.8 V/us sweep. Its current was raised to 2.5 to 3.8 uA with native sinks, whose spread over corners is 1.5 times, and its hysteresis was cut to about a tenth of the current.
+
+2.4 Both selector switches off at once
+--------------------------------------
+At ss_hot a booster current pulse landed while both steered switches were changing over, and VHIGH fell 0.27 V. The drivers now pull down strongly and up weakly, so the switch that turns on does so before the other turns off.
+
+2.5 Droop under booster pulses
+------------------------------
+With 400 um steered switches a 3 mA pulse drooped VHIGH by 0.135 V at ss_cold. They were widened to 800 um.
+
+2.6 Comparator offset from unequal device widths
+------------------------------------------------
+A 2:4 width ratio between the two sides moved the switching points to +62 and -35 mV, because the kit's threshold shift depends on total width. Both sides are now built from identical 2 um unit devices.
+
+3 Calibration logic and its interface
+=====================================
+
+3.1 Unknown values counted as edges
+-----------------------------------
+The adc_bridge outputs an unknown state while its input lies between its thresholds, and Icarus counts 0 to x to 1 as two rising edges. In a test wrapper the clock saw 9 such events in 32 us at tt. The wrapper now reads an unknown level as low on the clocks and as asserted on the reset.
+
+3.2 Outputs zero until the first input event
+--------------------------------------------
+d_cosim holds every output at zero until its first input event, so SOFT and T4 were low for the first 14 ns. Both leave the wrapper inverted and an inverted dac_bridge restores them, so the reset values show from time zero.
+
+3.3 Output delay of d_cosim
+---------------------------
+With a d_cosim delay of 100 ps the Icarus interface reported time reversal at the first output change, and input events in that gap are dropped. A delay of 300 ps cured it until trtol was restored to 7 (3.4), after which the clock bench at tt reported time reversal at each window end and sign-off voided the run. With 1 ns the same run gave none, and the logic settled on the same code.
+
+3.4 Simulation time of the bridges
+----------------------------------
+ngspice lowers trtol from 7 to 1 for the whole circuit as soon as an XSPICE device is present, and the median transient step of the whole circuit fell from 1 ns to 57 ps. An 8 us run at tt took 89 s of CPU time with the logic in d_cosim and 26 s with the logic replaced by fixed sources. Raising the bridge delays or the d_cosim delay to 1 ns made no difference. The control variable xtrtol restores trtol to 7 for the analog part: the same run then took 46 s, with 11,455 accepted time points against 28,415, and SOFT fell at the same VCO edge (5.992 us in both runs). Every bench sets it in its spice.init.
+
+3.5 Reset edge lost at time zero
+--------------------------------
+With the VCO stopped during reset, as in the clock bench, the logic never left its reset state. d_cosim applies the first input values before Icarus arms the flops, so a reset that is already high at time zero gives no edge, and the reset synchroniser stayed unknown until a clock edge came during reset. In the top bench the VCO happened to give such an edge, which hid the fault. The d_cosim wrapper now delays its reset input by 1 ps, and the clock bench reaches READY with the clock held still during reset.

@@ -1,0 +1,135 @@
+======================
+Shrydo design review
+======================
+
+The plan was reviewed before any design work, and again after four changes to it: the trim code tracks after READY, the reference synchroniser resets to 1, the start-up block forms RUN and gates the precharge with it, and MTP closes before MBP at the start of phase 2. Each review worked concrete cases through the plan by hand and reported only faults it could show. A further set of cases was worked on the plan and the specification alone. This file keeps the result. No requirement was eased for any finding.
+
+1 First review of the plan
+==========================
+
+The findings of the first review are listed in the table below, with the check that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Ripple at ff_hot with cap low came to 57 mV against 40 mV once the phase-2 droop was counted.
+     - serious
+     - COUT raised to 800 pF; the ripple budget counts both droops and both gate charges.
+     - ripple row of the top bench at every corner.
+   * - R2
+     - At ss_cold a plain cross-coupled selector leaves VHIGH a diode below the higher rail through start-up, and VOUT stalls near 1.2 x VIN.
+     - serious
+     - MTN's gate is bootstrapped from its own capacitor, and a comparator-steered PMOS pair holds VHIGH within 0.2 V of the higher rail.
+     - vout_ratio and settle_us of the top bench at ss_cold; rows vhigh_shortfall and vhigh_shortfall_powerup (0.2 V) at every corner.
+   * - R3
+     - With a 10 us supply ramp READY came 33 to 35 us after the ramp started.
+     - serious
+     - The powerup bench ramps VIN in 2 us and the power-on reset releases above about 1.3 V.
+     - powerup and clock_powerup rows at every corner.
+   * - R4
+     - The first transfers drive tens of mA through MTP and forward-bias its drain into its well by up to 1 V.
+     - serious
+     - SOFT holds MBP open through reset and the first window, and a 24 um switch beside it (MBS) carries those transfers. Guard rings come with the layout.
+     - rows junction_forward_bias and junction_forward_bias_powerup (0.4 V) at every corner. Guard rings are not drawn yet and are listed in the pending list.
+   * - R5
+     - The CI budget left out a planted fault and priced faults at a quarter of their cost.
+     - serious
+     - Four faults are planned, each aimed at a short bench or at LVS.
+     - the faults are not built yet and are listed in the pending list; the wall time of CI is recorded in the README.
+   * - R6
+     - The efficiency budget left out the top-plate current and ff_hot.
+     - minor
+     - The top plate is budgeted at 0.5 pF and the efficiency at ff_hot.
+     - efficiency row at every corner. The logic's share is not simulated on transistors yet, so the row is pending and the top bench prints the analog blocks' efficiency instead.
+   * - R7
+     - Counting both VCO edges gains nothing.
+     - minor
+     - Rising edges are counted, a bit is kept while the count is at most 48, and the DAC base is 34 units.
+     - clock rows at every corner and over 10 mismatch samples; logic bench.
+   * - R8
+     - An asynchronous reset release while the VCO runs falls in a flop's recovery window about 0.4 % of the time.
+     - minor
+     - The reset is asserted at once and released through two flops in the VCO's domain.
+     - logic bench cases that release the reset at four VCO phases; reset test. Recovery and removal in the flow's timing are pending with the flow.
+   * - R9
+     - The flying capacitor does not stay charged to VIN while EN is low.
+     - minor
+     - None needed, because the first cycles restore the charge.
+     - the settle_us figure of the top bench.
+
+2 Review of the changed plan
+============================
+
+The findings of the review of the four changes are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - SOFT set only for the first window leaves 8 to 10 full-strength transfers before the window opens.
+     - serious
+     - SOFT resets to 1 asynchronously and falls at the end of the first window.
+     - reset test and logic bench (reset values at once); junction rows of the top and powerup benches.
+   * - F2
+     - A 6-bit window counter wraps at 14.3 MHz and the search ends at code 31.
+     - serious
+     - The counter has 8 bits and saturates.
+     - logic bench cases with 10 MHz at codes -3 to 35.
+   * - F3
+     - Closing MTP first pulls about 2.8 pC back from COUT, which leaves 1.4 mV of ripple margin at 9.5 MHz.
+     - minor
+     - None yet. The ripple is measured on transistors.
+     - ripple row at every corner.
+   * - F4
+     - On a 40 us supply ramp with EN tied to VIN the first window runs on a rising supply, and READY rises with the clock 9.3 % low until tracking catches up 14 us later.
+     - minor
+     - None in this cut. The datasheet states that READY is exact only for a supply settled before the reset releases.
+     - not covered; listed in the pending list.
+   * - F5
+     - No bench exercised a tracking step on transistors.
+     - minor
+     - A clockdrift bench moves VIN from 1.6 to 1.95 V after READY and measures the clock three windows later; the logic bench drifts the VCO gain by 8 % after READY.
+     - rows clock_drift and clock_drift_order at every corner; logic bench.
+   * - F6
+     - Swapping two equal units of the VCO's DAC between bits moves no nominal figure, so the planned fault cannot be caught.
+     - minor
+     - The fault will leave one unit of bit 3 unconnected instead, caught by a DNL figure from the per-code block runs.
+     - not built yet; listed in the pending list.
+
+3 Further cases
+===============
+
+The cases below were worked on the plan and the specification without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the code frozen at READY, a supply rising to 1.8 V over 1 ms after a release at 1.4 V leaves the clock 19 to 24 % off, and a part calibrated cold keeps its cold code when it warms.
+     - serious
+     - After READY the logic keeps counting windows and steps the code by one whenever a count leaves 47 to 49.
+     - rows clock_drift and clock_drift_order; logic bench drift cases.
+   * - C2
+     - A REFCLK already high at reset release is taken as a rising edge by a synchroniser that resets to 0, so the first window is 4.61 us long and the MSB can be kept wrongly.
+     - serious
+     - The reference synchroniser and edge detector reset to 1.
+     - logic bench sweep of eight REFCLK phases against the release, four of them with REFCLK already high.

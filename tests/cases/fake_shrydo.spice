@@ -1,0 +1,30 @@
+* ----------------------------------------------------------------------
+* fake_shrydo.spice   stand-in with known waveforms for bench tests
+* ----------------------------------------------------------------------
+
+* Behavioural stand-in for the top level, used only to test the
+* measurements of the benches against answers worked out by hand.
+
+.param fake_ready=26u fake_ramp=5.5u fake_vfinal=3.42 fake_iin=0.5m
+.param fake_fw_top=0.30 fake_fw_bot=0.25 fake_short=0.12 fake_fclk=9.8meg
+
+.subckt shrydo VIN VSS VOUT EN REFCLK READY
+
+* supply draw and the doubled output, ramping from 0.5 us
+GIN VIN VSS cur={fake_iin}
+BOUT VOUT VSS v = time < 0.5u ? 1.5 : time < fake_ramp ? 1.5 + (fake_vfinal - 1.5)*(time - 0.5u)/(fake_ramp - 0.5u) : fake_vfinal + 0.01*sin(6.283185307e7*(time - fake_ramp))
+BRDY READY VSS v = time < fake_ready ? 0 : 1.8
+BCLK CLK VSS v = 0.9 + 0.9*sin(6.283185307*fake_fclk*time)
+
+* VHIGH is the higher rail but for one dip of fake_short at 10 us
+BHI VHIGH VSS v = max(v(VIN), v(VOUT)) - ((time > 10u && time < 10.2u) ? fake_short : 0)
+BGTP GTP VSS v = v(VHIGH) - 0.5
+XCORE VHIGH VIN fake_core
+
+.ends shrydo
+
+.subckt fake_core VHIGH VIN
+* top plate above VHIGH at 20 us, bottom plate above VIN at 21 us
+BTOP TOP 0 v = (time > 20u && time < 20.1u) ? v(VHIGH) + fake_fw_top : v(VHIGH) - 1
+BBOT BOT 0 v = (time > 21u && time < 21.1u) ? v(VIN) + fake_fw_bot : 0
+.ends fake_core

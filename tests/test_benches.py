@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------
+# test_benches.py   bench measurements against known waveforms
+# ----------------------------------------------------------------------
+
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
+
+
+def run_bench(bench, fake, tmp_path, **params):
+    """Run a bench deck with its cells swapped for a behavioural stand-in."""
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    lines = [deck[0], ".param vdd=1.8"]
+    swapped = False
+    for line in deck[1:]:
+        if line.startswith(".include ../cells/"):
+            if not swapped:
+                lines.append(f".include {CASES / fake}")
+                if params:
+                    lines.append(".param " + " ".join(f"{k}={v}" for k, v in params.items()))
+                swapped = True
+            continue
+        lines.append(line)
+    assert swapped, f"{bench}.sp includes no cell"
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, result.stdout + result.stderr
+
+
+# ----------------------------------------------------------------------
+# top
+# ----------------------------------------------------------------------
+
+def test_top_known_answers(tmp_path):
+    figures, log = run_bench("top", "fake_shrydo.spice", tmp_path)
+    vin = 1.8 - 0.5e-3
+    assert figures["vout_ratio"] == pytest.approx(3.42 / vin, rel=1e-4)
+    assert figures["ripple_mv"] == pytest.approx(20.0, abs=0.1)
+    pout = (3.42**2 + 0.01**2 / 2) / (1.85 * 1.8 / 200e-6)
+    assert figures["efficiency_analog_pct"] == pytest.approx(100 * pout / (vin * 0.5e-3), abs=0.05)
+    assert figures["ready_us"] == pytest.approx(26.0 - 0.5005, abs=0.003)
+    settle = 0.5 + (0.9 * 3.42 - 1.5) / (3.42 - 1.5) * 5.0 - 0.5005
+    assert figures["settle_us"] == pytest.approx(settle, abs=0.003)
+    assert figures["fwd_bias_v"] == pytest.approx(0.30, abs=1e-3)
+    assert figures["vhigh_short_v"] == pytest.approx(0.12, abs=1e-3)
+
+
+def test_top_worst_junction_either_order(tmp_path):
+    figures, _ = run_bench("top", "fake_shrydo.spice", tmp_path, fake_fw_top=0.20, fake_fw_bot=0.35)
+    assert figures["fwd_bias_v"] == pytest.approx(0.35, abs=1e-3)
+
+
+def test_top_without_ready_gives_no_figures(tmp_path):
+    figures, log = run_bench("top", "fake_shrydo.spice", tmp_path, fake_ready="40u")
+    assert "vout_ratio" not in figures
+    assert "ready_us" not in figures
+    assert "tready" in log and "failed" in log.lower()
+
+
+# ----------------------------------------------------------------------
+# noload
+# ----------------------------------------------------------------------
+
+def test_noload_known_current(tmp_path):
+    figures, _ = run_bench("noload", "fake_shrydo.spice", tmp_path, fake_iin="0.125m")
+    assert figures["iin_ua"] == pytest.approx(125.0, abs=0.01)
+
+
+# ----------------------------------------------------------------------
+# powerup
+# ----------------------------------------------------------------------
+
+def test_powerup_ready_last(tmp_path):
+    figures, _ = run_bench("powerup", "fake_shrydo.spice", tmp_path)
+    assert figures["start_us"] == pytest.approx(26.0, abs=0.003)
+    assert figures["cal_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["fwd_bias_v"] == pytest.approx(0.30, abs=1e-3)
+
+
+def test_powerup_vout_last(tmp_path):
+    figures, _ = run_bench("powerup", "fake_shrydo.spice", tmp_path,
+                           fake_ready="10u", fake_ramp="13u", fake_fclk="10.3meg")
+    settle = 0.5 + (0.9 * 3.42 - 1.5) / (3.42 - 1.5) * 12.5
+    assert figures["start_us"] == pytest.approx(settle, abs=0.003)
+    assert figures["cal_error_pct"] == pytest.approx(3.0, abs=0.01)
+
+
+# ----------------------------------------------------------------------
+# clock
+# ----------------------------------------------------------------------
+
+def test_clock_fast_then_slow(tmp_path):
+    figures, _ = run_bench("clock", "fake_clock.spice", tmp_path)
+    assert figures["uncal_error_pct"] == pytest.approx(8.0, abs=0.01)
+    assert figures["cal_error_pct"] == pytest.approx(3.0, abs=0.01)
+    assert figures["code"] == 13
+
+
+def test_clock_slow_then_fast(tmp_path):
+    figures, _ = run_bench("clock", "fake_clock.spice", tmp_path, fake_f1="9.2meg", fake_f2="10.45meg")
+    assert figures["uncal_error_pct"] == pytest.approx(8.0, abs=0.01)
+    assert figures["cal_error_pct"] == pytest.approx(4.5, abs=0.01)
+
+
+def test_clock_without_ready_gives_no_figure(tmp_path):
+    figures, log = run_bench("clock", "fake_clock.spice", tmp_path, fake_ready="40u")
+    assert "cal_error_pct" not in figures
+    assert "uncal_error_pct" not in figures or figures["uncal_error_pct"] == pytest.approx(8.0, abs=0.01)
+
+
+# ----------------------------------------------------------------------
+# clockdrift
+# ----------------------------------------------------------------------
+
+def test_clockdrift_after_move(tmp_path):
+    figures, _ = run_bench("clockdrift", "fake_clock.spice", tmp_path, fake_f2="10.3meg")
+    assert figures["cal_error_pct"] == pytest.approx(3.0, abs=0.01)
+    assert figures["ready_margin_us"] == pytest.approx(1.5, abs=0.003)
+
+
+def test_clockdrift_late_ready(tmp_path):
+    figures, _ = run_bench("clockdrift", "fake_clock.spice", tmp_path, fake_ready="30u", fake_f2="9.6meg")
+    assert figures["cal_error_pct"] == pytest.approx(4.0, abs=0.01)
+    assert figures["ready_margin_us"] == pytest.approx(-2.5, abs=0.003)
