@@ -16,6 +16,7 @@ module shrydo_cal (
     localparam int TRACK_LOW      = 47;
     localparam int TRACK_HIGH     = 49;
     localparam int COUNT_BITS     = 8;
+    localparam int LEAD_EDGES     = 4;
 
     localparam logic [COUNT_BITS-1:0] COUNT_MAX = '1;
 
@@ -59,25 +60,33 @@ module shrydo_cal (
     // ------------------------------------------------------------------
 
     logic                  running;
+    logic [1:0]            lead_count;
+    logic                  lead_done;
     logic [3:0]            period_count;
     logic [COUNT_BITS-1:0] vco_count;
     logic                  window_end;
 
     assign window_end = ref_edge && running && period_count == WINDOW_PERIODS - 1;
+    assign lead_done  = lead_count == LEAD_EDGES - 1;
 
+    // The VCO takes up to 1.6 us after EN to settle within 1 %, so the
+    // first window opens on the fourth reference edge after release.
     // The count is loaded with 1 on the boundary edge, so at the next
     // boundary it holds every VCO edge of the window, that edge included.
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
             running      <= 1'b0;
+            lead_count   <= '0;
             period_count <= '0;
             vco_count    <= '0;
-        end else if (ref_edge && (!running || window_end)) begin
+        end else if (ref_edge && ((!running && lead_done) || window_end)) begin
             running      <= 1'b1;
             period_count <= '0;
             vco_count    <= COUNT_BITS'(1);
         end else begin
-            if (ref_edge)
+            if (ref_edge && !running)
+                lead_count <= lead_count + 2'd1;
+            if (ref_edge && running)
                 period_count <= period_count + 4'd1;
             if (running && vco_count != COUNT_MAX)
                 vco_count <= vco_count + 1'b1;

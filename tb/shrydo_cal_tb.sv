@@ -113,8 +113,10 @@ module shrydo_cal_tb;
     // The model mirrors the synchronisers as seen from the VCO edges:
     // the reset leaves on the second edge after release, refclk is
     // sampled from the third edge on, and a window boundary sampled on
-    // one edge changes the outputs on the second edge after it.
+    // one edge changes the outputs on the second edge after it. The
+    // first window opens on the fourth sampled rising edge.
     logic       monitor_enable = 1'b0;
+    int         lead_edges;
     int         edge_index;
     logic       last_sample;
     logic       window_open;
@@ -139,6 +141,7 @@ module shrydo_cal_tb;
 
     task automatic model_reset();
         edge_index     = 0;
+        lead_edges     = 0;
         last_sample    = 1'b1;
         window_open    = 1'b0;
         period_count   = 0;
@@ -209,9 +212,12 @@ module shrydo_cal_tb;
             sample = refclk;
             if (sample && !last_sample) begin
                 if (!window_open) begin
-                    window_open  = 1'b1;
-                    period_count = 0;
-                    vco_edges    = 0;
+                    lead_edges++;
+                    if (lead_edges == 4) begin
+                        window_open  = 1'b1;
+                        period_count = 0;
+                        vco_edges    = 0;
+                    end
                 end else begin
                     period_count++;
                     if (period_count == 12) begin
