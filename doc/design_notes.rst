@@ -52,25 +52,66 @@ With 400 um steered switches a 3 mA pulse drooped VHIGH by 0.135 V at ss_cold. T
 ------------------------------------------------
 A 2:4 width ratio between the two sides moved the switching points to +62 and -35 mV, because the kit's threshold shift depends on total width. Both sides are now built from identical 2 um unit devices.
 
-3 Calibration logic and its interface
+3 VCO
+=====
+
+The failures below were met while the VCO was sized on its code bench (benches/blocks/vco_code.sp), except the last, which showed in the clock bench.
+
+3.1 Mirror ratio moved over corners
+-----------------------------------
+The diode of the reference and the DAC units fell in different model bins, and their ratio moved by 10 to 15 % over corners. The diode is now one W = 320, L = 0.5 um device, whose ratio to the units stays within 1 %.
+
+3.2 No oscillation for microseconds after EN
+--------------------------------------------
+The bias gate line holds 5 to 9 pF and was charged from the reference resistor alone, so the ring did not start for 1 to 3 us. MIM kicks driven from EN now bring the gate line and both starver gates near their levels at once, and the first edge comes 9 to 16 ns after EN.
+
+3.3 Kick landing error
+----------------------
+A fixed kick cannot land exactly at every corner, because the settled gate voltage moves from 0.28 to 0.50 V. With the first, longer units the count of the first 4.8 us was up to 21 counts off. The units were sized for less gate-line capacitance per unit of current, which left about 5 counts, and section 3.9 covers the rest.
+
+3.4 Frequency fell with VIN
+---------------------------
+The ring's switching thresholds did not follow the bias, and the frequency fell 7 % from 1.6 to 1.95 V. An lvt NMOS and a short PMOS in each stage give +3.0 % and -1.6 % at 1.6 and 1.95 V against 1.8 V at tt.
+
+3.5 Duty cycle and output crowbar
+---------------------------------
+The first output buffer loaded the ring and tripped low, so the duty cycle was 41 to 45 %, and the output driver drew 2.7 uA of crowbar current. Both buffers were resized, which gives 48 to 52 % at every corner.
+
+3.6 Leakage while disabled
+--------------------------
+The static logic paths leaked about 1 uA at ff_hot with EN low. They use L = 0.3 um now, which leaves 0.3 uA.
+
+3.7 Ring locked in a three-edge mode
+------------------------------------
+With larger mirror units (W = 2, L = 4 um) the starver drain nodes added a pole, and the ring could lock at about 88 MHz with three edges travelling. The units were kept at W = 1, L = 2 um, and from a forced three-edge state the ring now falls back to the normal mode at all four corners.
+
+3.8 Code steps disturbed the gate line
+--------------------------------------
+The drains of switched-off bits floated and coupled charge into the shared gate line, so the MSB step added 1.5 extra cycles. A bit that is off now steers its current into a dump diode, and the step adds under 0.05 cycles.
+
+3.9 MSB decided before the VCO settled
+--------------------------------------
+Even with the kicks the VCO needs 0.9 to 1.6 us after EN to come within 1 % of its final frequency, and the first window then counted up to 4.3 counts low at ss_cold and 4.8 high at ss_hot, enough to decide the MSB wrongly. The logic now opens the first window on the fourth reference edge after the reset is released, which adds 1.2 us to start-up. In the clock bench the calibrated code was 13 at tt, 19 at ss_hot and 16 at ff_hot, with errors of 0.39 % at ss_hot and 0.88 % at ff_hot, and READY rose 25.9 us after EN at ss_hot.
+
+4 Calibration logic and its interface
 =====================================
 
-3.1 Unknown values counted as edges
+4.1 Unknown values counted as edges
 -----------------------------------
 The adc_bridge outputs an unknown state while its input lies between its thresholds, and Icarus counts 0 to x to 1 as two rising edges. In a test wrapper the clock saw 9 such events in 32 us at tt. The wrapper now reads an unknown level as low on the clocks and as asserted on the reset.
 
-3.2 Outputs zero until the first input event
+4.2 Outputs zero until the first input event
 --------------------------------------------
 d_cosim holds every output at zero until its first input event, so SOFT and T4 were low for the first 14 ns. Both leave the wrapper inverted and an inverted dac_bridge restores them, so the reset values show from time zero.
 
-3.3 Output delay of d_cosim
+4.3 Output delay of d_cosim
 ---------------------------
-With a d_cosim delay of 100 ps the Icarus interface reported time reversal at the first output change, and input events in that gap are dropped. A delay of 300 ps cured it until trtol was restored to 7 (3.4), after which the clock bench at tt reported time reversal at each window end and sign-off voided the run. With 1 ns the same run gave none, and the logic settled on the same code.
+With a d_cosim delay of 100 ps the Icarus interface reported time reversal at the first output change, and input events in that gap are dropped. A delay of 300 ps cured it until trtol was restored to 7 (4.4), after which the clock bench at tt reported time reversal at each window end and sign-off voided the run. With 1 ns the same run gave none, and the logic settled on the same code.
 
-3.4 Simulation time of the bridges
+4.4 Simulation time of the bridges
 ----------------------------------
 ngspice lowers trtol from 7 to 1 for the whole circuit as soon as an XSPICE device is present, and the median transient step of the whole circuit fell from 1 ns to 57 ps. An 8 us run at tt took 89 s of CPU time with the logic in d_cosim and 26 s with the logic replaced by fixed sources. Raising the bridge delays or the d_cosim delay to 1 ns made no difference. The control variable xtrtol restores trtol to 7 for the analog part: the same run then took 46 s, with 11,455 accepted time points against 28,415, and SOFT fell at the same VCO edge (5.992 us in both runs). Every bench sets it in its spice.init.
 
-3.5 Reset edge lost at time zero
+4.5 Reset edge lost at time zero
 --------------------------------
 With the VCO stopped during reset, as in the clock bench, the logic never left its reset state. d_cosim applies the first input values before Icarus arms the flops, so a reset that is already high at time zero gives no edge, and the reset synchroniser stayed unknown until a clock edge came during reset. In the top bench the VCO happened to give such an edge, which hid the fault. The d_cosim wrapper now delays its reset input by 1 ps, and the clock bench reaches READY with the clock held still during reset.

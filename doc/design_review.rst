@@ -2,7 +2,7 @@
 Shrydo design review
 ======================
 
-The plan was reviewed before any design work, and again after four changes to it: the trim code tracks after READY, the reference synchroniser resets to 1, the start-up block forms RUN and gates the precharge with it, and MTP closes before MBP at the start of phase 2. Each review worked concrete cases through the plan by hand and reported only faults it could show. A further set of cases was worked on the plan and the specification alone. This file keeps the result. No requirement was eased for any finding.
+The plan was reviewed before any design work, again after four changes to it (the trim code tracks after READY, the reference synchroniser resets to 1, the start-up block forms RUN and gates the precharge with it, and MTP closes before MBP at the start of phase 2), and once more after two changes made while building (the first window waits for the fourth reference edge, and a small switch MBS beside MBP carries the transfers during SOFT). Each review worked concrete cases through the plan by hand and reported only faults it could show. A further set of cases was worked on the plan and the specification alone. This file keeps the result. No requirement was eased for any finding.
 
 1 First review of the plan
 ==========================
@@ -133,3 +133,35 @@ The cases below were worked on the plan and the specification without simulation
      - serious
      - The reference synchroniser and edge detector reset to 1.
      - logic bench sweep of eight REFCLK phases against the release, four of them with REFCLK already high.
+
+4 Review of the first-window lead and the soft-start switch
+===========================================================
+
+The findings of the review of the last two changes are listed in the table below. The measured figures come from the whole `signoff run` of the first cut, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - MTP's drain is biased furthest when VOUT crosses VIN during SOFT, not at the first transfer. With VHIGH on the higher rail a hand calculation gives 0.34 to 0.39 V, and 0.54 to 0.55 V at ss_hot and ff_hot if VHIGH sits the allowed 0.2 V low while the comparator changes over.
+     - serious
+     - None in this cut, because the transistor runs stay inside the limit. The selector held VHIGH within 0.083 V of the higher rail from enable and 0.143 V on the supply ramp, and the largest forward bias was 0.295 V (top, ss_hot) and 0.307 V (powerup, ff_hot). A weaker MBS is the fix if extraction moves these figures.
+     - rows junction_forward_bias, junction_forward_bias_powerup, vhigh_shortfall and vhigh_shortfall_powerup at every corner.
+   * - G2
+     - The lead adds exactly 1.2 us, and the power-up budget comes to 28.5 us rather than 28 us.
+     - minor
+     - The figures are stated from simulation: READY 26.3 us after EN and 28.0 us after the start of the ramp, both at ss_cold.
+     - startup_ready and powerup rows at every corner.
+   * - G3
+     - MBS was given without its length or the corner at each end of its resistance range.
+     - minor
+     - The netlist gives W = 24 um and L = 0.15 um, about 150 ohm at ff_hot and 230 ohm at ss_cold.
+     - the core netlist.
+
+The review also left one case open by hand: on the power-up ramp at ff_hot the first window opens only about 0.8 us after VIN settles, which is less than the VCO's settling time measured at a steady supply. The powerup bench covers it through the clock_powerup row, whose worst error was 1.29 % at ff_hot.

@@ -32,12 +32,12 @@ module shrydo_cal_cosim (
     wire       soft_start;
 
     shrydo_cal cal (
-        .clk    (clk),
-        .refclk (refclk),
-        .rst    (rst),
-        .trim   (trim),
+        .clk        (clk),
+        .refclk     (refclk),
+        .rst        (rst),
+        .trim       (trim),
         .soft_start (soft_start),
-        .ready  (dout[0])
+        .ready      (dout[0])
     );
 
     // d_cosim starts every output at zero and keeps it until the first

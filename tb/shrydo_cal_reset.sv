@@ -24,14 +24,7 @@ module shrydo_cal_reset;
     logic       ready;
     int         unknown_outputs = 0;
 
-    shrydo_cal dut (
-        .clk    (clk),
-        .refclk (refclk),
-        .rst    (rst),
-        .trim   (trim),
-        .soft_start (soft_start),
-        .ready  (ready)
-    );
+    shrydo_cal dut (.*);
 
     // ------------------------------------------------------------------
     // Clocks

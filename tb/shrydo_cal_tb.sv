@@ -48,14 +48,7 @@ module shrydo_cal_tb;
     logic       soft_start;
     logic       ready;
 
-    shrydo_cal dut (
-        .clk    (clk),
-        .refclk (refclk),
-        .rst    (rst),
-        .trim   (trim),
-        .soft_start (soft_start),
-        .ready  (ready)
-    );
+    shrydo_cal dut (.*);
 
     int failures = 0;
     int case_id  = 0;
