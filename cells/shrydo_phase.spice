@@ -8,21 +8,22 @@
 * Non-overlap core, phase 1 while CLK is low
 * ----------------------------------------------------------------------
 
+* clock inverter, minimum load on the VCO
 XICKN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XICKP CLKB CLK VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* P1 = NOR(CLK, D2)
+* P1 = NOR(CLK, D2), series PMOS at 4 x the NMOS for equal edges
 XN1A P1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XN1B P1 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XP1A N1 CLK VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1B P1 D2 N1 VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* P2 = NOR(CLKB, D1)
+* P2 = NOR(CLKB, D1), same sizes
 XN2A P2 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XN2B P2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XP2A N2 CLKB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2B P2 D1 N2 VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* dead-time delays, four long-channel inverters each, about 5 ns at tt
+* dead-time delays, four inverters of L = 2 um each
 XDL1 P1 D1 VIN VSS shrydo_phase_delay
 XDL2 P2 D2 VIN VSS shrydo_phase_delay
 
@@ -39,22 +40,23 @@ XB2 P1 A1 VIN VSS shrydo_phase_buf_small
 
 XB3 P2 A2 VIN VSS shrydo_phase_buf_small
 
-* MBP closes 3 ns after A2 rises and opens as soon as P2 falls
+* MBP closes a two-stage delay after A2 rises, so MTP closes first,
+* and opens as soon as P2 falls; minimum NAND into one inverter
 XDL3 P2 P2D VIN VSS shrydo_phase_short
 XG1N GX P2 G1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XG2N G1 P2D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XG1P GX P2 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XG2P GX P2D VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* GX low means MBP on
+* GX low means MBP on, inverter sized for two gate loads
 XH1N GXB GX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XH1P GXB GX VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* soft switch MBS follows every phase 2
+* soft switch MBS follows every phase 2, 40 fF of gate
 XS1N GBS GXB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1P GBS GXB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* MBP is held open while SOFT is high, GM = NAND(GXB, SOFTB)
+* MBP is held open while SOFT is high, GM = NAND(GXB, SOFTB), minimum
 XM1N GM GXB GM1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2N GM1 SOFTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM1P GM GXB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,7 +64,7 @@ XM2P GM SOFTB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XISN SOFTB SOFT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XISP SOFTB SOFT VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* two stages to MBP's gate
+* two stages to MBP's gate, fan-out of about 4
 XE1N GY GM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XE1P GY GM VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 0.75 pF of MBP gate in about 1 ns each way
