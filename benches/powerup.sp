@@ -22,7 +22,12 @@ XDUT vin 0 vout en refclk ready shrydo
 
 .tran 0.2n {tstop} 0 1n
 .save v(vin) v(vout) v(ready) v(lev) v(xdut.clk)
-+ v(xdut.vhigh) v(xdut.xcore.top) v(xdut.xcore.bot) v(xdut.gtp)
+.save v(xdut.vhigh) v(xdut.xcore.top) v(xdut.xcore.bot) v(xdut.gtp)
++ v(xdut.xboost.la) v(xdut.xboost.lb) v(xdut.xboost.lc) v(xdut.run) v(xdut.runb)
++ v(xdut.xstart.diode_vin) v(xdut.xstart.compare) v(xdut.xstart.hyst_up)
++ v(xdut.xstart.compare_b) v(xdut.xstart.compare_buf) v(xdut.xstart.compare_buf_b)
++ v(xdut.xstart.vout_sel) v(xdut.xstart.gate_vin) v(xdut.xstart.gate_vout)
++ v(xdut.xstart.power_ok)
 
 .control
 run
@@ -45,17 +50,16 @@ meas tran tc2 when v(xdut.clk)=$&vmid rise=21 td=$&tb
 let f_cal_mhz = 20/(tc2 - tc1)/1e6
 let cal_error_pct = abs(f_cal_mhz/10 - 1)*100
 
-* PMOS junctions and VHIGH over the whole ramp
-let fw1 = v(xdut.xcore.top) - v(xdut.vhigh)
-let fw2 = v(vout) - v(xdut.vhigh)
-let fw3 = v(vin) - v(xdut.vhigh)
-let fw4 = v(xdut.xcore.bot) - v(vin)
-let fw5 = v(xdut.gtp) - v(xdut.vhigh)
-let fwd_bias_v = vecmax(fw1)
-let fwd_bias_v = fwd_bias_v*(fwd_bias_v ge vecmax(fw2)) + vecmax(fw2)*(vecmax(fw2) gt fwd_bias_v)
-let fwd_bias_v = fwd_bias_v*(fwd_bias_v ge vecmax(fw3)) + vecmax(fw3)*(vecmax(fw3) gt fwd_bias_v)
-let fwd_bias_v = fwd_bias_v*(fwd_bias_v ge vecmax(fw4)) + vecmax(fw4)*(vecmax(fw4) gt fwd_bias_v)
-let fwd_bias_v = fwd_bias_v*(fwd_bias_v ge vecmax(fw5)) + vecmax(fw5)*(vecmax(fw5) gt fwd_bias_v)
+* PMOS sources and drains against their wells: MBP and MBS on VIN, the
+* rest on VHIGH
+let fwd = v(xdut.xcore.bot) - v(vin)
+foreach node xdut.xcore.top vout vin xdut.gtp xdut.xboost.la xdut.xboost.lb xdut.xboost.lc xdut.xstart.diode_vin xdut.xstart.compare xdut.xstart.hyst_up xdut.xstart.compare_b xdut.xstart.compare_buf xdut.xstart.compare_buf_b xdut.xstart.vout_sel xdut.xstart.gate_vin xdut.xstart.gate_vout xdut.xstart.power_ok xdut.run xdut.runb
+  let fnode = v($node) - v(xdut.vhigh)
+  let fwd = fwd + (fnode - fwd)*(fnode gt fwd)
+end
+let fwd_bias_v = vecmax(fwd)
+
+* VHIGH against the higher rail
 let higher = v(vin)*(v(vin) ge v(vout)) + v(vout)*(v(vout) gt v(vin))
 let short = higher - v(xdut.vhigh)
 let vhigh_short_v = vecmax(short)

@@ -66,6 +66,13 @@ def test_top_worst_junction_either_order(tmp_path):
     assert figures["fwd_bias_v"] == pytest.approx(0.35, abs=1e-3)
 
 
+def test_top_worst_junction_in_booster_or_selector(tmp_path):
+    figures, _ = run_bench("top", "fake_shrydo.spice", tmp_path, fake_fw_latch=0.33)
+    assert figures["fwd_bias_v"] == pytest.approx(0.33, abs=1e-3)
+    figures, _ = run_bench("top", "fake_shrydo.spice", tmp_path, fake_fw_compare=0.37)
+    assert figures["fwd_bias_v"] == pytest.approx(0.37, abs=1e-3)
+
+
 def test_top_without_ready_gives_no_figures(tmp_path):
     figures, log = run_bench("top", "fake_shrydo.spice", tmp_path, fake_ready="40u")
     assert "vout_ratio" not in figures
@@ -91,6 +98,12 @@ def test_powerup_ready_last(tmp_path):
     assert figures["start_us"] == pytest.approx(26.0, abs=0.003)
     assert figures["cal_error_pct"] == pytest.approx(2.0, abs=0.01)
     assert figures["fwd_bias_v"] == pytest.approx(0.30, abs=1e-3)
+    assert figures["vhigh_short_v"] == pytest.approx(0.12, abs=1e-3)
+
+
+def test_powerup_worst_junction_in_selector(tmp_path):
+    figures, _ = run_bench("powerup", "fake_shrydo.spice", tmp_path, fake_fw_compare=0.36, fake_fw_top=0.1)
+    assert figures["fwd_bias_v"] == pytest.approx(0.36, abs=1e-3)
 
 
 def test_powerup_vout_last(tmp_path):

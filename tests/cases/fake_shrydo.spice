@@ -6,7 +6,8 @@
 * measurements of the benches against answers worked out by hand.
 
 .param fake_ready=26u fake_ramp=5.5u fake_vfinal=3.42 fake_iin=0.5m
-.param fake_fw_top=0.30 fake_fw_bot=0.25 fake_short=0.12 fake_fclk=9.8meg
+.param fake_fw_top=0.30 fake_fw_bot=0.25 fake_fw_latch=0.10 fake_fw_compare=0.05
+.param fake_short=0.12 fake_fclk=9.8meg
 
 .subckt shrydo VIN VSS VOUT EN REFCLK READY
 
@@ -19,7 +20,11 @@ BCLK CLK VSS v = 0.9 + 0.9*sin(6.283185307*fake_fclk*time)
 * VHIGH is the higher rail but for one dip of fake_short at 10 us
 BHI VHIGH VSS v = max(v(VIN), v(VOUT)) - ((time > 10u && time < 10.2u) ? fake_short : 0)
 BGTP GTP VSS v = v(VHIGH) - 0.5
+BRUN RUN VSS v = v(VHIGH) - 1.8
+BRUNB RUNB VSS v = 0
 XCORE VHIGH VIN fake_core
+XBOOST VHIGH fake_boost
+XSTART VHIGH fake_start
 
 .ends shrydo
 
@@ -28,3 +33,24 @@ XCORE VHIGH VIN fake_core
 BTOP TOP 0 v = (time > 20u && time < 20.1u) ? v(VHIGH) + fake_fw_top : v(VHIGH) - 1
 BBOT BOT 0 v = (time > 21u && time < 21.1u) ? v(VIN) + fake_fw_bot : 0
 .ends fake_core
+
+.subckt fake_boost VHIGH
+* latch node LB above VHIGH at 22 us
+BLA LA 0 v = v(VHIGH) - 1
+BLB LB 0 v = (time > 22u && time < 22.1u) ? v(VHIGH) + fake_fw_latch : 0
+BLC LC 0 v = v(VHIGH)
+.ends fake_boost
+
+.subckt fake_start VHIGH
+* comparator node above VHIGH at 23 us
+BCMP COMPARE 0 v = (time > 23u && time < 23.1u) ? v(VHIGH) + fake_fw_compare : 0.5
+BDV DIODE_VIN 0 v = 0.4
+BHU HYST_UP 0 v = 0.4
+BCB COMPARE_B 0 v = 0
+BCF COMPARE_BUF 0 v = 0
+BCG COMPARE_BUF_B 0 v = 0
+BVS VOUT_SEL 0 v = 0
+BGI GATE_VIN 0 v = 0
+BGO GATE_VOUT 0 v = 0
+BPO POWER_OK 0 v = 0
+.ends fake_start
