@@ -37,9 +37,11 @@ XMB BB GTN VIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 * MTP channel: GTP swings 0 to VHIGH, low while A2 is high
 * ----------------------------------------------------------------------
 
-* A2 complement for the latch
-XIA2N A2B A2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIA2P A2B A2 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A2 complement for the latch. Kept weak, because a fast A2B edge lifts
+* LB above VHIGH through ML2's gate-drain capacitance before ML2 pulls
+* it down, and the 1 um pull-up cannot hold it.
+XIA2N A2B A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIA2P A2B A2 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * latch pull-downs: gate at VIN against 5 V thresholds near 0.9 V at ss_cold
 XML1 LA A2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58

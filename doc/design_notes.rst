@@ -23,6 +23,10 @@ The first MBP gate path had three inversions after the NAND that combines P2 and
 ----------------------------------
 The first soft start discharged MBP's gate through a weak NMOS. At tt and ff_hot the gate still crossed threshold within 10 to 20 ns, the first transfers reached about 20 mA, and MTP's drain rose 0.46 V above its well. At ss_cold the same device was so weak that VOUT was still 0.17 V short of its final value when SOFT fell, and the release gave another 0.46 V. MBP is now held open while SOFT is high, and a separate 24 um switch (MBS) beside it carries every phase 2. With ideal clocks the largest forward bias became 0.12 to 0.15 V during SOFT and 0.17 to 0.26 V at its release.
 
+1.5 Booster latch node lifted above VHIGH
+-----------------------------------------
+The first forward-bias figure looked only at the core's plates, VIN, VOUT and GTP. Once it covered every PMOS source and drain in the booster and the selector, the booster's latch node LB gave the largest figure: 0.381 V at ff_hot on the power-up ramp and 0.378 V at ff_hot from enable, against 0.307 V at MTP's drain (whole sign-off run, and signoff sim with each node's maximum printed). LB sits at VHIGH through the 1 um pull-up MP2 when A2B rises, and the gate-drain capacitance of ML2 lifts it before ML2 pulls it down. The inverter that makes A2B was cut from 2/4 um at L = 0.15 um to 0.42/0.84 um at L = 0.5 um, which slows that edge. At ff_hot the figure fell to 0.319 V from enable and 0.321 V on the ramp, and at ss_cold VOUT, ripple and settling stayed within 1 mV, 0.1 mV and 0.01 us of their earlier values (signoff sim of top and powerup at ff_hot, and a direct run of top at ss_cold).
+
 2 Start-up block
 ================
 
