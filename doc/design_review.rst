@@ -151,7 +151,7 @@ The findings of the review of the last two changes are listed in the table below
    * - G1
      - MTP's drain is biased furthest when VOUT crosses VIN during SOFT, not at the first transfer. With VHIGH on the higher rail a hand calculation gives 0.34 to 0.39 V, and 0.54 to 0.55 V at ss_hot and ff_hot if VHIGH sits the allowed 0.2 V low while the comparator changes over.
      - serious
-     - None in this cut, because the transistor runs stay inside the limit. The selector held VHIGH within 0.083 V of the higher rail from enable and 0.143 V on the supply ramp, and the largest forward bias was 0.295 V (top, ss_hot) and 0.307 V (powerup, ff_hot). A weaker MBS is the fix if extraction moves these figures.
+     - None in this cut, because the transistor runs stay inside the limit. The selector held VHIGH within 0.082 V of the higher rail from enable and 0.143 V on the supply ramp. The largest forward bias over every PMOS source and drain was 0.319 V (top, ff_hot) and 0.321 V (powerup, ff_hot), after the booster's latch was mended (design notes, section 1.5). A weaker MBS is the fix if extraction moves these figures.
      - rows junction_forward_bias, junction_forward_bias_powerup, vhigh_shortfall and vhigh_shortfall_powerup at every corner.
    * - G2
      - The lead adds exactly 1.2 us, and the power-up budget comes to 28.5 us rather than 28 us.
@@ -164,4 +164,4 @@ The findings of the review of the last two changes are listed in the table below
      - The netlist gives W = 24 um and L = 0.15 um, about 150 ohm at ff_hot and 230 ohm at ss_cold.
      - the core netlist.
 
-The review also left one case open by hand: on the power-up ramp at ff_hot the first window opens only about 0.8 us after VIN settles, which is less than the VCO's settling time measured at a steady supply. The powerup bench covers it through the clock_powerup row, whose worst error was 1.29 % at ff_hot.
+The review also left one case open by hand: on the power-up ramp at ff_hot the first window opens only about 0.8 us after VIN settles, which is less than the VCO's settling time measured at a steady supply. The powerup bench covers it through the clock_powerup row, whose worst error was 1.30 % at ff_hot.

@@ -32,21 +32,21 @@ The table below gives every row of the specification with its limit and the wors
 
 | row | limit | measured | corner | source | bench |
 |-----|-------|----------|--------|--------|-------|
-| VOUT at 200 uA, whole circuit, typical corner | at least 1.85 x VIN | 1.909 x VIN | tt | schematic | top |
+| VOUT at 200 uA, whole circuit, typical corner | at least 1.85 x VIN | 1.911 x VIN | tt | schematic | top |
 | VOUT at 200 uA, every corner | at least 1.85 x VIN | 1.903 x VIN | ss_hot | schematic | top |
 | VOUT at 200 uA with the extracted core | at least 1.85 x VIN | 1.903 x VIN on the schematic; no extracted core yet | ss_hot | schematic | top |
-| output ripple at 200 uA with the extracted core | at most 40 mV | 28.3 mV on the schematic; no extracted core yet | ff_hot | schematic | top |
-| power efficiency at 200 uA, logic included | at least 65 % | not measured; 70.3 % for the analog blocks alone | ff_hot | schematic | top |
+| output ripple at 200 uA with the extracted core | at most 40 mV | 28.2 mV on the schematic; no extracted core yet | ff_hot | schematic | top |
+| power efficiency at 200 uA, logic included | at least 65 % | not measured; 70.0 % for the analog blocks alone | ff_hot | schematic | top |
 | clock error after calibration | at most 5 % | 2.01 % | tt | schematic | clock |
 | clock error after calibration, mismatch | at most 5 % | 1.80 % | tt, seed 9 | schematic | clock |
 | clock error before calibration (reported) | none | 9.90 %, 13.9 % over mismatch | ss_cold, tt seed 5 | schematic | clock |
 | enable to READY at full load | at most 30 us | 26.3 us | ss_cold | schematic | top |
 | enable to VOUT at 90 % at full load | at most 30 us | 5.6 us | ss_cold | schematic | top |
-| no-load supply current | at most 350 uA | 117 uA | tt | schematic | noload |
+| no-load supply current | at most 350 uA | 118 uA | tt | schematic | noload |
 | VOUT at 200 uA, stretch | at least 1.9 x VIN | 1.903 x VIN | ss_hot | schematic | top |
 | clock error after calibration, stretch | at most 3 % | 2.01 % | tt | schematic | clock |
 | power-up with EN tied to VIN, 2 us ramp | at most 30 us | 28.0 us | ss_cold | schematic | powerup |
-| clock error after a power-up calibration | at most 5 % | 1.29 % | ff_hot | schematic | powerup |
+| clock error after a power-up calibration | at most 5 % | 1.30 % | ff_hot | schematic | powerup |
 | model against transistors, VOUT | at most 30 mV | not built yet | | | model |
 | logic bench failures | 0 | 0 | | RTL, Icarus | logic |
 | unknown outputs after reset | 0 | 0 | | RTL, Icarus | reset |
@@ -56,14 +56,14 @@ The project adds the rows below, which hold the design to the cases its design r
 
 | row | limit | measured | corner | source | bench |
 |-----|-------|----------|--------|--------|-------|
-| PMOS junction forward bias from enable | at most 0.4 V | 0.295 V | ss_hot | schematic | top |
-| PMOS junction forward bias from the supply ramp | at most 0.4 V | 0.307 V | ff_hot | schematic | powerup |
-| VHIGH shortfall below the higher rail from enable | at most 0.2 V | 0.083 V | tt | schematic | top |
+| PMOS junction forward bias from enable | at most 0.4 V | 0.319 V | ff_hot | schematic | top |
+| PMOS junction forward bias from the supply ramp | at most 0.4 V | 0.321 V | ff_hot | schematic | powerup |
+| VHIGH shortfall below the higher rail from enable | at most 0.2 V | 0.082 V | tt | schematic | top |
 | VHIGH shortfall below the higher rail from the supply ramp | at most 0.2 V | 0.143 V | ss_cold | schematic | powerup |
 | clock error three windows after VIN moves from 1.6 to 1.95 V | at most 5 % | 4.72 % | ss_hot | schematic | clockdrift |
 | READY before VIN moves in that bench | at least 0.5 us | 0.72 us | ss_cold | schematic | clockdrift |
 
-Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. The whole CI run took 686 s of wall time on 8 cores and 4,475 s of CPU time (`.ci/run` in a fresh clone, measured with time). One top run at tt takes about 240 s of CPU time (`signoff sim signoff/shrydo.toml top --corner tt`, measured with time).
+Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. The whole CI run took 518 s of wall time on 8 cores and 3,525 s of CPU time (`.ci/run` in a fresh clone, measured with time). One top run at tt takes about 240 s of CPU time (`signoff sim signoff/shrydo.toml top --corner tt`, measured with time).
 
 ## 3 Use
 
