@@ -50,8 +50,9 @@ meas tran tc2 when v(xdut.clk)=$&vmid rise=21 td=$&tb
 let f_cal_mhz = 20/(tc2 - tc1)/1e6
 let cal_error_pct = abs(f_cal_mhz/10 - 1)*100
 
-* PMOS sources and drains against their wells: MBP and MBS on VIN, the
-* rest on VHIGH
+* PMOS sources and drains against their wells: every PMOS on VHIGH, and
+* MBP and MBS on VIN. The VIN-domain logic is driven inside its rails
+* and is not checked.
 let fwd = v(xdut.xcore.bot) - v(vin)
 foreach node xdut.xcore.top vout vin xdut.gtp xdut.xboost.la xdut.xboost.lb xdut.xboost.lc xdut.xstart.diode_vin xdut.xstart.compare xdut.xstart.hyst_up xdut.xstart.compare_b xdut.xstart.compare_buf xdut.xstart.compare_buf_b xdut.xstart.vout_sel xdut.xstart.gate_vin xdut.xstart.gate_vout xdut.xstart.power_ok xdut.run xdut.runb
   let fnode = v($node) - v(xdut.vhigh)

@@ -13,7 +13,7 @@ The first core used a 540 um pfet_01v8 at L = 0.15 um for MBP. With ideal gate d
 
 1.2 Dead time shorter than the booster delay
 --------------------------------------------
-With delay inverters of L = 1 um the dead time was about 2 ns, and at the start of phase 2 MBP's gate crossed its threshold only 0.15 ns after MTP's at ff_hot. The top plate could then rise above VOUT while MTP was still open. The delay inverters were lengthened to L = 2 um, and MBP's turn-on was delayed by a further two-stage delay, which gives 2 to 2.4 ns between MTP and MBP closing at every corner run (tt, ss_cold, ff_hot) with ideal clocks.
+With delay inverters of L = 1 um the dead time was about 2 ns, and at the start of phase 2 MBP's gate crossed its threshold only 0.15 ns after MTP's at ff_hot. The top plate could then rise above VOUT while MTP was still open. The delay inverters were lengthened to L = 2 um, and MBP's turn-on was delayed by a further two-stage delay, which after the switches were resized gives 1.5 to 2.1 ns between MTP and MBP closing at tt, ss_cold and ff_hot (core, booster and phase generator with an ideal clock).
 
 1.3 Inverted MBP gate sense
 ---------------------------
@@ -95,7 +95,7 @@ The drains of switched-off bits floated and coupled charge into the shared gate 
 
 3.9 MSB decided before the VCO settled
 --------------------------------------
-Even with the kicks the VCO needs 0.9 to 1.6 us after EN to come within 1 % of its final frequency, and the first window then counted up to 4.3 counts low at ss_cold and 4.8 high at ss_hot, enough to decide the MSB wrongly. The logic now opens the first window on the fourth reference edge after the reset is released, which adds 1.2 us to start-up. In the clock bench the calibrated code was 13 at tt, 19 at ss_hot and 16 at ff_hot, with errors of 0.39 % at ss_hot and 0.88 % at ff_hot, and READY rose 25.9 us after EN at ss_hot.
+Even with the kicks the VCO needs 0.9 to 1.6 us after EN to come within 1 % of its final frequency, and the first window then counted up to 4.3 counts low at ss_cold and 4.8 high at ss_hot, enough to decide the MSB wrongly. The logic now opens the first window on the fourth reference edge after the reset is released, which adds 1.2 us to start-up. In the last whole sign-off run the clock bench settled on code 14 at tt, 11 at ss_cold, 19 at ss_hot and 16 at ff_hot, with a worst error of 2.01 % at tt, and READY rose at most 26.3 us after EN (top bench, ss_cold).
 
 4 Calibration logic and its interface
 =====================================
@@ -118,4 +118,4 @@ ngspice lowers trtol from 7 to 1 for the whole circuit as soon as an XSPICE devi
 
 4.5 Reset edge lost at time zero
 --------------------------------
-With the VCO stopped during reset, as in the clock bench, the logic never left its reset state. d_cosim applies the first input values before Icarus arms the flops, so a reset that is already high at time zero gives no edge, and the reset synchroniser stayed unknown until a clock edge came during reset. In the top bench the VCO happened to give such an edge, which hid the fault. The d_cosim wrapper now delays its reset input by 1 ps, and the clock bench reaches READY with the clock held still during reset.
+With the VCO stopped during reset, as in the clock bench, the logic never left its reset state. d_cosim applies the first input values before Icarus arms the flops, so a reset that is already high at time zero gives no edge, and the reset synchroniser stayed unknown until a clock edge came during reset. The first top runs reached READY all the same, most likely because their clock gave an edge during reset; that was not isolated further. The d_cosim wrapper now delays its reset input by 1 ps, and the clock bench reaches READY with the clock held still during reset.

@@ -151,7 +151,7 @@ The findings of the review of the last two changes are listed in the table below
    * - G1
      - MTP's drain is biased furthest when VOUT crosses VIN during SOFT, not at the first transfer. With VHIGH on the higher rail a hand calculation gives 0.34 to 0.39 V, and 0.54 to 0.55 V at ss_hot and ff_hot if VHIGH sits the allowed 0.2 V low while the comparator changes over.
      - serious
-     - None in this cut, because the transistor runs stay inside the limit. The selector held VHIGH within 0.082 V of the higher rail from enable and 0.143 V on the supply ramp. The largest forward bias over every PMOS source and drain was 0.319 V (top, ff_hot) and 0.321 V (powerup, ff_hot), after the booster's latch was mended (design notes, section 1.5). A weaker MBS is the fix if extraction moves these figures.
+     - None in this cut, because the transistor runs stay inside the limit. The selector held VHIGH within 0.082 V of the higher rail from enable and 0.143 V on the supply ramp. The largest forward bias over the PMOS sources and drains on VHIGH and the drain of MBP and MBS was 0.319 V (top, ff_hot) and 0.321 V (powerup, ff_hot), after the booster's latch was mended (design notes, section 1.5). A weaker MBS is the fix if extraction moves these figures.
      - rows junction_forward_bias, junction_forward_bias_powerup, vhigh_shortfall and vhigh_shortfall_powerup at every corner.
    * - G2
      - The lead adds exactly 1.2 us, and the power-up budget comes to 28.5 us rather than 28 us.

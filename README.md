@@ -28,7 +28,7 @@ The blocks and their main signals are shown below. Every analog block is a SPICE
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit and the worst figure over the corners it is judged at. Every figure comes from the schematic (no layout is drawn yet) in one whole `signoff run signoff/shrydo.toml` made by `make check` in CI on the first cut. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 125 C, high passives) and ff_hot (1.95 V, 125 C, low passives); mismatch runs are 10 fixed seeds at tt.
+The table below gives every row of the specification with its limit and the worst figure over the corners it is judged at. Every figure comes from the schematic (no layout is drawn yet) in one whole `signoff run signoff/shrydo.toml`, made by `.ci/run` in a fresh clone with an empty HOME on the first cut. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 125 C, high passives) and ff_hot (1.95 V, 125 C, low passives); mismatch runs are 10 fixed seeds at tt.
 
 | row | limit | measured | corner | source | bench |
 |-----|-------|----------|--------|--------|-------|
