@@ -7,13 +7,13 @@ Shrydo clock: VCO and calibration logic, phase generator as load
 .include ../cells/shrydo_phase.spice
 .include ../cells/shrydo_logic.spice
 
-.param ten=0.5u tstop=30u
+.param ten=0.5u tstop=30u duty=0.5
 
 VSUP vsup 0 {vdd}
 RSUP vsup vin 1
 VEN enp 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 REN enp en 50
-VREF refp 0 pulse(0 {vdd} 0.13u 1n 1n 199n 400n)
+VREF refp 0 pulse(0 {vdd} 0.13u 1n 1n {duty*400n - 1n} 400n)
 RREF refp refclk 50
 VLEV lev 0 {vdd}
 

@@ -7,9 +7,10 @@ Shrydo clockdrift: calibrated clock after VIN moves from 1.6 to 1.95 V
 .include ../cells/shrydo_phase.spice
 .include ../cells/shrydo_logic.spice
 
-* VIN moves across the whole input range 2 us after READY, and the
-* clock is measured after three more windows of 4.8 us
-.param ten=0.5u tmove=27.5u tstop=47u
+* VIN moves across the whole input range about 1.5 us after READY.
+* Tracking decides every four windows (19.2 us), so the clock is measured
+* after the third decision that follows READY.
+.param ten=0.5u tmove=27.5u tstop=87u
 
 VSUP vsup 0 pwl(0 1.6 {tmove} 1.6 {tmove+2u} 1.95)
 RSUP vsup vin 1
@@ -32,8 +33,8 @@ run
 * READY must come before VIN moves
 meas tran tready when v(ready)=0.8 rise=1
 let early = 27.5e-6 - tready
-meas tran tc1 when v(clk)=0.975 rise=1 td=44e-6
-meas tran tc2 when v(clk)=0.975 rise=21 td=44e-6
+meas tran tc1 when v(clk)=0.975 rise=1 td=84.5e-6
+meas tran tc2 when v(clk)=0.975 rise=21 td=84.5e-6
 let f_cal_mhz = 20/(tc2 - tc1)/1e6
 let cal_error_pct = abs(f_cal_mhz/10 - 1)*100
 let ready_margin_us = early*1e6

@@ -24,6 +24,8 @@ XDUT vin 0 vout en refclk ready shrydo
 .save v(vin) v(vout) v(ready) v(lev) v(xdut.clk)
 .save v(xdut.vhigh) v(xdut.xcore.top) v(xdut.xcore.bot) v(xdut.gtp)
 + v(xdut.xboost.la) v(xdut.xboost.lb) v(xdut.xboost.lc) v(xdut.run) v(xdut.runb)
++ v(xdut.gtn) v(xdut.xboost.bb) v(xdut.xboost.da) v(xdut.xboost.db) v(xdut.xboost.a1b)
++ v(xdut.xboost.a2b) v(xdut.gbn) v(xdut.gbp) v(xdut.gbs) v(xdut.a1) v(xdut.a2)
 + v(xdut.xstart.diode_vin) v(xdut.xstart.compare) v(xdut.xstart.hyst_up)
 + v(xdut.xstart.compare_b) v(xdut.xstart.compare_buf) v(xdut.xstart.compare_buf_b)
 + v(xdut.xstart.vout_sel) v(xdut.xstart.gate_vin) v(xdut.xstart.gate_vout)
@@ -65,6 +67,15 @@ let higher = v(vin)*(v(vin) ge v(vout)) + v(vout)*(v(vout) gt v(vin))
 let short = higher - v(xdut.vhigh)
 let vhigh_short_v = vecmax(short)
 
-print start_us cal_error_pct f_cal_mhz fwd_bias_v vhigh_short_v
+* n+ diffusions below VSS: the plates, the booster, the gate drives and
+* the start-up block's switching nodes
+let under = -v(xdut.xcore.bot)
+foreach node xdut.xcore.top xdut.gtn xdut.xboost.bb xdut.xboost.da xdut.xboost.db xdut.xboost.a1b xdut.xboost.a2b xdut.xboost.la xdut.xboost.lb xdut.xboost.lc xdut.gtp xdut.gbn xdut.gbp xdut.gbs xdut.a1 xdut.a2 xdut.xstart.compare xdut.xstart.compare_b xdut.xstart.compare_buf xdut.xstart.compare_buf_b xdut.xstart.vout_sel xdut.xstart.gate_vin xdut.xstart.gate_vout xdut.xstart.power_ok xdut.run xdut.runb
+  let unode = -v($node)
+  let under = under + (unode - under)*(unode gt under)
+end
+let below_vss_v = vecmax(under)
+
+print start_us cal_error_pct f_cal_mhz fwd_bias_v vhigh_short_v below_vss_v
 .endc
 .end

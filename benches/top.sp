@@ -5,12 +5,14 @@ Shrydo top: enable to 5 us after READY at 200 uA
 
 .include ../cells/shrydo.spice
 
-.param ten=0.5u tstop=32u
+.param ten=0.5u toff=32u ton=34u tstop=67u
 
 * supplies and stimuli
+* EN falls for 2 us after the first calibration and rises again, so the
+* second calibration starts from a stopped VCO with VOUT still high.
 VSUP vsup 0 {vdd}
 RSUP vsup vin 1
-VEN enp 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+VEN enp 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0 {ton} 0 {ton+1n} {vdd})
 REN enp en 50
 VREF refp 0 pulse(0 {vdd} 0.13u 1n 1n 199n 400n)
 RREF refp refclk 50
@@ -25,8 +27,10 @@ XDUT vin 0 vout en refclk ready shrydo
 
 .tran 0.2n {tstop} 0 1n
 .save v(vin) v(vout) v(en) v(ready) i(vsup) v(lev)
-.save v(xdut.vhigh) v(xdut.xcore.top) v(xdut.xcore.bot) v(xdut.gtp)
+.save v(xdut.vhigh) v(xdut.xcore.top) v(xdut.xcore.bot) v(xdut.gtp) v(xdut.clk)
 + v(xdut.xboost.la) v(xdut.xboost.lb) v(xdut.xboost.lc) v(xdut.run) v(xdut.runb)
++ v(xdut.gtn) v(xdut.xboost.bb) v(xdut.xboost.da) v(xdut.xboost.db) v(xdut.xboost.a1b)
++ v(xdut.xboost.a2b) v(xdut.gbn) v(xdut.gbp) v(xdut.gbs) v(xdut.a1) v(xdut.a2)
 + v(xdut.xstart.diode_vin) v(xdut.xstart.compare) v(xdut.xstart.hyst_up)
 + v(xdut.xstart.compare_b) v(xdut.xstart.compare_buf) v(xdut.xstart.compare_buf_b)
 + v(xdut.xstart.vout_sel) v(xdut.xstart.gate_vin) v(xdut.xstart.gate_vout)
@@ -78,6 +82,25 @@ let higher = v(vin)*(v(vin) ge v(vout)) + v(vout)*(v(vout) gt v(vin))
 let short = higher - v(xdut.vhigh)
 let vhigh_short_v = vecmax(short)
 
+* n+ diffusions below VSS: the plates, the booster, the gate drives and
+* the start-up block's switching nodes
+let under = -v(xdut.xcore.bot)
+foreach node xdut.xcore.top xdut.gtn xdut.xboost.bb xdut.xboost.da xdut.xboost.db xdut.xboost.a1b xdut.xboost.a2b xdut.xboost.la xdut.xboost.lb xdut.xboost.lc xdut.gtp xdut.gbn xdut.gbp xdut.gbs xdut.a1 xdut.a2 xdut.xstart.compare xdut.xstart.compare_b xdut.xstart.compare_buf xdut.xstart.compare_buf_b xdut.xstart.vout_sel xdut.xstart.gate_vin xdut.xstart.gate_vout xdut.xstart.power_ok xdut.run xdut.runb
+  let unode = -v($node)
+  let under = under + (unode - under)*(unode gt under)
+end
+let below_vss_v = vecmax(under)
+
+* second calibration after EN was taken low and high again
+meas tran ten2 when v(en)=$&vmid rise=2
+meas tran tready2 when v(ready)=$&vmid rise=2
+let tc = tready2 + 1u
+meas tran tc1 when v(xdut.clk)=$&vmid rise=1 td=$&tc
+meas tran tc2 when v(xdut.clk)=$&vmid rise=21 td=$&tc
+let reenable_ready_us = (tready2 - ten2)*1e6
+let reenable_error_pct = abs(20/(tc2 - tc1)/10e6 - 1)*100
+
 print vout_ratio ripple_mv efficiency_analog_pct ready_us settle_us fwd_bias_v vhigh_short_v
+print below_vss_v reenable_ready_us reenable_error_pct
 .endc
 .end

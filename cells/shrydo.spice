@@ -20,7 +20,7 @@ XCAL VIN VSS REFCLK CLK RUN T4 T3 T2 T1 T0 SOFT READY shrydo_logic
 
 * phases, gate boosting and the doubler
 XPHASE VIN VSS CLK SOFT GBN GBP GBS A1 A2 shrydo_phase
-XBOOST VIN VSS VHIGH A1 A2 GTN GTP shrydo_boost
+XBOOST VIN VSS VHIGH RUN RUNB A1 A2 GTN GTP shrydo_boost
 XCORE VIN VSS VOUT VHIGH GBN GBP GBS GTN GTP shrydo_core
 
 .ends shrydo

@@ -31,7 +31,11 @@ XDL2 P2 D2 VIN VSS shrydo_phase_delay
 * Phase 1 outputs: MBN gate and the booster's MTN channel
 * ----------------------------------------------------------------------
 
-XB1 P1 GBN VIN VSS shrydo_phase_buf_mbn
+* MBN opens two slow stages after P1 falls, behind MTN. Opened first,
+* it left both plates floating when MTN's channel charge arrived, and
+* BOT fell to -0.31 V in every dead time.
+XDL4 P1 P1D VIN VSS shrydo_phase_short
+XB1 P1 P1D GBN VIN VSS shrydo_phase_buf_mbn
 XB2 P1 A1 VIN VSS shrydo_phase_buf_small
 
 * ----------------------------------------------------------------------
@@ -107,12 +111,15 @@ XP2 OUT X1 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 .ends shrydo_phase_short
 
 * ----------------------------------------------------------------------
-* Buffer to MBN's gate, 0.2 pF in about 1 ns
+* Buffer to MBN's gate, OUT = IN OR LATE, 0.2 pF in about 1 ns
 * ----------------------------------------------------------------------
 
-.subckt shrydo_phase_buf_mbn IN OUT VIN VSS
+.subckt shrydo_phase_buf_mbn IN LATE OUT VIN VSS
+* NOR, series PMOS at twice the single inverter's width
 XN1 X1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1 X1 IN VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN1L X1 LATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 X1M IN VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1L X1 LATE X1M VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN2 OUT X1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 OUT X1 VIN VIN sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 .ends shrydo_phase_buf_mbn

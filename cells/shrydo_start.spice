@@ -25,7 +25,7 @@ XMSVOUT VHIGH gate_vout VOUT VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=8
 * decoupling
 * Returning the capacitor to VIN rather than VSS lets VHIGH follow the
 * supply ramp while VIN is still below the PMOS threshold.
-XCDEC VHIGH VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=6 $ 10 pF
+XCDEC VHIGH VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=12 $ 20 pF, a 4.5 pC booster pulse during the changeover
 
 * n-well capacitance estimate
 * The kit PMOS models leave out the n-well to substrate junction, so about

@@ -13,10 +13,20 @@ module shrydo_cal (
 
     localparam int WINDOW_PERIODS = 12;
     localparam int TARGET_COUNT   = 48;
-    localparam int TRACK_LOW      = 47;
-    localparam int TRACK_HIGH     = 49;
     localparam int COUNT_BITS     = 8;
-    localparam int LEAD_EDGES     = 4;
+    localparam int LEAD_EDGES     = 2;
+
+    // Tracking sums four windows (192 counts at 10 MHz). The band of 188
+    // to 196 holds a step of up to 3.7 % even where the sum reads one
+    // count off at each end, so a step from outside the band lands inside
+    // it and the code does not hunt. A single window outside 45 to 51
+    // steps at once, so a large supply move is followed window by window.
+    localparam int TRACK_WINDOWS  = 4;
+    localparam int TRACK_LOW      = 188;
+    localparam int TRACK_HIGH     = 196;
+    localparam int FAST_LOW       = 45;
+    localparam int FAST_HIGH      = 51;
+    localparam int SUM_BITS       = 10;
 
     localparam logic [COUNT_BITS-1:0] COUNT_MAX = '1;
 
@@ -34,26 +44,41 @@ module shrydo_cal (
     assign reset = reset_pipe[1];
 
     // ------------------------------------------------------------------
-    // Reference synchroniser and edge detect
+    // Reference toggle and its synchroniser
     // ------------------------------------------------------------------
 
-    // These flops reset high, so a refclk already high at release gives
-    // no edge and the first window waits for a true rising edge.
+    // Every refclk rising edge flips ref_toggle, whose level then lasts a
+    // whole reference period, so no edge is lost to a short refclk high
+    // or low time. The toggle leaves reset through two refclk flops.
+    logic [1:0] ref_reset_pipe;
+    logic       ref_reset;
+    logic       ref_toggle;
+
+    always_ff @(posedge refclk or posedge rst)
+        if (rst) ref_reset_pipe <= 2'b11;
+        else     ref_reset_pipe <= {ref_reset_pipe[0], 1'b0};
+
+    assign ref_reset = ref_reset_pipe[1];
+
+    always_ff @(posedge refclk or posedge ref_reset)
+        if (ref_reset) ref_toggle <= 1'b0;
+        else           ref_toggle <= ~ref_toggle;
+
     logic ref_meta, ref_sync, ref_last;
     logic ref_edge;
 
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
-            ref_meta <= 1'b1;
-            ref_sync <= 1'b1;
-            ref_last <= 1'b1;
+            ref_meta <= 1'b0;
+            ref_sync <= 1'b0;
+            ref_last <= 1'b0;
         end else begin
-            ref_meta <= refclk;
+            ref_meta <= ref_toggle;
             ref_sync <= ref_meta;
             ref_last <= ref_sync;
         end
 
-    assign ref_edge = ref_sync & ~ref_last;
+    assign ref_edge = ref_sync ^ ref_last;
 
     // ------------------------------------------------------------------
     // Measurement windows
@@ -70,7 +95,8 @@ module shrydo_cal (
     assign lead_done  = lead_count == LEAD_EDGES - 1;
 
     // The VCO takes up to 1.6 us after EN to settle within 1 %, so the
-    // first window opens on the fourth reference edge after release.
+    // first window opens on the second toggle, which is the fourth
+    // reference edge after release.
     // The count is loaded with 1 on the boundary edge, so at the next
     // boundary it holds every VCO edge of the window, that edge included.
     always_ff @(posedge clk or posedge reset)
@@ -96,17 +122,23 @@ module shrydo_cal (
     // Binary search and tracking
     // ------------------------------------------------------------------
 
-    logic [4:0] trial;
-    logic       too_fast;
+    logic [4:0]          trial;
+    logic                too_fast;
+    logic [1:0]          track_windows;
+    logic [SUM_BITS-1:0] track_sum;
+    logic [SUM_BITS-1:0] track_total;
 
-    assign too_fast = vco_count > TARGET_COUNT;
+    assign too_fast    = vco_count > TARGET_COUNT;
+    assign track_total = track_sum + SUM_BITS'(vco_count);
 
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
-            trim  <= 5'b10000;
-            trial <= 5'b10000;
-            soft_start <= 1'b1;
-            ready <= 1'b0;
+            trim          <= 5'b10000;
+            trial         <= 5'b10000;
+            soft_start    <= 1'b1;
+            ready         <= 1'b0;
+            track_windows <= '0;
+            track_sum     <= '0;
         end else if (window_end) begin
             soft_start <= 1'b0;
 
@@ -114,10 +146,23 @@ module shrydo_cal (
                 trim  <= (trim & ~(too_fast ? trial : 5'b0)) | (trial >> 1);
                 trial <= trial >> 1;
                 ready <= trial[0];
-            end else if (vco_count < TRACK_LOW && trim != 5'd31) begin
-                trim <= trim + 5'd1;
-            end else if (vco_count > TRACK_HIGH && trim != 5'd0) begin
-                trim <= trim - 5'd1;
+            end else if (vco_count < FAST_LOW || vco_count > FAST_HIGH) begin
+                track_windows <= '0;
+                track_sum     <= '0;
+                if (vco_count < FAST_LOW && trim != 5'd31)
+                    trim <= trim + 5'd1;
+                else if (vco_count > FAST_HIGH && trim != 5'd0)
+                    trim <= trim - 5'd1;
+            end else if (track_windows != TRACK_WINDOWS - 1) begin
+                track_windows <= track_windows + 2'd1;
+                track_sum     <= track_total;
+            end else begin
+                track_windows <= '0;
+                track_sum     <= '0;
+                if (track_total < TRACK_LOW && trim != 5'd31)
+                    trim <= trim + 5'd1;
+                else if (track_total > TRACK_HIGH && trim != 5'd0)
+                    trim <= trim - 5'd1;
             end
         end
 

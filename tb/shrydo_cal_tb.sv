@@ -11,15 +11,23 @@ module shrydo_cal_tb;
     localparam real WINDOW_S       = 12.0 * REF_PERIOD_NS * 1.0e-9;
     localparam int  CODE_OFFSET    = 34;
     localparam int  TARGET_COUNT   = 48;
-    localparam int  TRACK_LOW      = 47;
-    localparam int  TRACK_HIGH     = 49;
     localparam int  SEARCH_WINDOWS = 5;
+    localparam int  LEAD_TOGGLES   = 2;
+
+    // Tracking decides on the sum of four windows, or on one window
+    // outside the fast band
+    localparam int  TRACK_WINDOWS  = 4;
+    localparam int  TRACK_LOW      = 188;
+    localparam int  TRACK_HIGH     = 196;
+    localparam int  FAST_LOW       = 45;
+    localparam int  FAST_HIGH      = 51;
 
     // Windows run after ready in a plain case, and drift and settle
     // windows in a drift case
-    localparam int  TRACK_WINDOWS  = 3;
+    localparam int  AFTER_WINDOWS  = 4;
+    localparam int  HUNT_WINDOWS   = 40;
     localparam int  DRIFT_STEPS    = 8;
-    localparam int  SETTLE_WINDOWS = 8;
+    localparam int  SETTLE_WINDOWS = 20;
     localparam real DRIFT_STEP     = 0.01;
     localparam real DRIFT_EVERY_NS = 4100.0;
 
@@ -60,8 +68,12 @@ module shrydo_cal_tb;
     real  vco_scale_hz = 1.0e7 / 50.0;
     logic vco_enable   = 1'b0;
 
+    // An extra step of dnl_units at dnl_code stands for DAC mismatch
+    int   dnl_code  = 99;
+    real  dnl_units = 0.0;
+
     function automatic real vco_hz(input real scale_hz, input int code);
-        return scale_hz * (CODE_OFFSET + code);
+        return scale_hz * (CODE_OFFSET + code + (code >= dnl_code ? dnl_units : 0.0));
     endfunction
 
     initial begin : vco
@@ -82,14 +94,19 @@ module shrydo_cal_tb;
         end
     end
 
-    // Odd fs offset keeps refclk edges off the VCO grid
+    // Odd fs offset keeps refclk edges off the VCO grid. The high time
+    // changes with the duty cycle of a case; rising edges stay 400 ns apart.
+    real ref_high_ns = REF_HALF_NS;
+
     initial begin : reference
-        int toggle;
+        int period;
 
         #(0.0111);
-        for (toggle = 0; toggle < REF_EDGE_LIMIT; toggle++) begin
-            #(REF_HALF_NS);
-            refclk = ~refclk;
+        for (period = 0; period < REF_EDGE_LIMIT; period++) begin
+            #(REF_PERIOD_NS - ref_high_ns);
+            refclk = 1'b1;
+            #(ref_high_ns);
+            refclk = 1'b0;
         end
     end
 
@@ -104,11 +121,17 @@ module shrydo_cal_tb;
     // ------------------------------------------------------------------
 
     // The model mirrors the synchronisers as seen from the VCO edges:
-    // the reset leaves on the second edge after release, refclk is
-    // sampled from the third edge on, and a window boundary sampled on
-    // one edge changes the outputs on the second edge after it. The
-    // first window opens on the fourth sampled rising edge.
+    // the reset leaves on the second edge after release, the reference
+    // toggle is sampled from the third edge on, and a window boundary
+    // sampled on one edge changes the outputs on the second edge after
+    // it. The toggle leaves its own reset on the second refclk rising
+    // edge after release and flips from the third on, and the first
+    // window opens on the second sampled change.
     logic       monitor_enable = 1'b0;
+    int         ref_rises;
+    logic       model_toggle;
+    int         track_count;
+    int         track_sum;
     int         lead_edges;
     int         edge_index;
     logic       last_sample;
@@ -126,6 +149,9 @@ module shrydo_cal_tb;
     logic [1:0] mismatch_flags [0:2];
     logic       final_checked;
     logic [31:0] allowed_codes;
+    int          after_windows = AFTER_WINDOWS;
+    logic        hunt_check;
+    int          last_step;
 
     task automatic fail(input string message);
         failures++;
@@ -135,7 +161,11 @@ module shrydo_cal_tb;
     task automatic model_reset();
         edge_index     = 0;
         lead_edges     = 0;
-        last_sample    = 1'b1;
+        ref_rises      = 0;
+        model_toggle   = 1'b0;
+        track_count    = 0;
+        track_sum      = 0;
+        last_sample    = 1'b0;
         window_open    = 1'b0;
         period_count   = 0;
         vco_edges      = 0;
@@ -148,6 +178,7 @@ module shrydo_cal_tb;
         ready_code     = 5'b10000;
         previous_trim  = 5'b10000;
         final_checked  = 1'b0;
+        last_step      = 0;
         for (int i = 0; i < 3; i++)
             mismatch_flags[i] = 2'b00;
     endtask
@@ -170,15 +201,44 @@ module shrydo_cal_tb;
                 expected_ready = 1'b1;
                 ready_code     = expected_trim;
             end
-        end else if (count < TRACK_LOW && expected_trim != 5'd31) begin
-            expected_trim = expected_trim + 5'd1;
-        end else if (count > TRACK_HIGH && expected_trim != 5'd0) begin
-            expected_trim = expected_trim - 5'd1;
+        end else if (count < FAST_LOW || count > FAST_HIGH) begin
+            if (count < FAST_LOW && expected_trim != 5'd31)
+                expected_trim = expected_trim + 5'd1;
+            else if (count > FAST_HIGH && expected_trim != 5'd0)
+                expected_trim = expected_trim - 5'd1;
+            track_sum   = 0;
+            track_count = 0;
+        end else begin
+            track_sum += count;
+            track_count++;
+            if (track_count == TRACK_WINDOWS) begin
+                if (track_sum < TRACK_LOW && expected_trim != 5'd31)
+                    expected_trim = expected_trim + 5'd1;
+                else if (track_sum > TRACK_HIGH && expected_trim != 5'd0)
+                    expected_trim = expected_trim - 5'd1;
+                track_sum   = 0;
+                track_count = 0;
+            end
+        end
+
+        // With the VCO held still, a step back against the last one is
+        // hunting
+        if (windows_closed > SEARCH_WINDOWS && expected_trim != previous_trim) begin
+            int step = int'(expected_trim) - int'(previous_trim);
+            if (hunt_check && last_step != 0 && (step > 0) != (last_step > 0))
+                fail($sformatf("tracking reversed from %0d to %0d", previous_trim, expected_trim));
+            last_step = step;
         end
 
         for (int i = 0; i < 3; i++)
             mismatch_flags[i] = 2'b00;
     endtask
+
+    always @(posedge refclk) if (monitor_enable) begin
+        ref_rises++;
+        if (ref_rises >= 3)
+            model_toggle = ~model_toggle;
+    end
 
     always @(posedge clk) if (monitor_enable) begin
         logic sample;
@@ -202,11 +262,11 @@ module shrydo_cal_tb;
             vco_edges++;
 
         if (edge_index >= 3) begin
-            sample = refclk;
-            if (sample && !last_sample) begin
+            sample = model_toggle;
+            if (sample != last_sample) begin
                 if (!window_open) begin
                     lead_edges++;
-                    if (lead_edges == 4) begin
+                    if (lead_edges == LEAD_TOGGLES) begin
                         window_open  = 1'b1;
                         period_count = 0;
                         vco_edges    = 0;
@@ -303,7 +363,8 @@ module shrydo_cal_tb;
     task automatic run_case(input real  scale_hz,
                             input real  ref_phase_ns,
                             input real  vco_phase,
-                            input int   drift_sign);
+                            input int   drift_sign,
+                            input real  duty);
         real vco_period_ns;
         real lead_ns;
         real next_drift_ns;
@@ -313,6 +374,7 @@ module shrydo_cal_tb;
         real settled;
 
         case_id++;
+        hunt_check = (drift_sign == 0);
 
         // Reset, with the VCO stopped before or after it
         monitor_enable = 1'b0;
@@ -331,6 +393,7 @@ module shrydo_cal_tb;
 
         vco_scale_hz  = scale_hz;
         allowed_codes = search_codes(scale_hz);
+        ref_high_ns   = duty * REF_PERIOD_NS;
         #(1000.0);
         if (trim !== 5'b10000 || soft_start !== 1'b1 || ready !== 1'b0)
             fail("reset values not held with the VCO stopped");
@@ -353,7 +416,7 @@ module shrydo_cal_tb;
         end
 
         target_windows = SEARCH_WINDOWS + (drift_sign != 0 ? DRIFT_STEPS + SETTLE_WINDOWS
-                                                           : TRACK_WINDOWS);
+                                                           : after_windows);
         drift_done     = 0;
         next_drift_ns  = -1.0;
         for (clock_edge = 0; clock_edge < CASE_EDGE_LIMIT && windows_closed < target_windows; clock_edge++) begin
@@ -373,11 +436,12 @@ module shrydo_cal_tb;
         if (windows_closed < target_windows)
             fail($sformatf("only %0d of %0d windows closed", windows_closed, target_windows));
 
-        // After the drift the code must rest where the count is 47 to 49,
-        // and must have moved at least two steps to get there
+        // After the drift the code must rest where the sum of four counts
+        // is 189 to 195, and must have moved at least two steps to get there
         if (drift_sign != 0) begin
-            settled = WINDOW_S * vco_hz(vco_scale_hz, int'(trim));
-            if (!(settled > TRACK_LOW - 1 - COUNT_SLACK && settled < TRACK_HIGH + 1 + COUNT_SLACK))
+            settled = TRACK_WINDOWS * WINDOW_S * vco_hz(vco_scale_hz, int'(trim));
+            if (!(settled > TRACK_LOW - TRACK_WINDOWS - COUNT_SLACK
+                  && settled < TRACK_HIGH + TRACK_WINDOWS + COUNT_SLACK))
                 fail($sformatf("after drift trim %0d gives an ideal count of %0.2f", trim, settled));
             if ((drift_sign > 0 && int'(trim) > int'(ready_code) - 2)
                     || (drift_sign < 0 && int'(trim) < int'(ready_code) + 2))
@@ -393,8 +457,8 @@ module shrydo_cal_tb;
     // outside 0 to 31 check that the search ends at a rail.
     real target_codes [0:9] = '{-3.0, 0.0, 0.4, 7.3, 15.0, 15.5, 16.0, 24.6, 31.0, 35.0};
 
-    // Release phases after a refclk rising edge. Below 200 ns refclk is
-    // still high at release.
+    // Release phases after a refclk rising edge. Below the high time
+    // refclk is still high at release.
     real ref_phases [0:7] = '{0.013, 47.1, 120.9, 199.7, 200.3, 260.2, 333.3, 399.8};
 
     // Release phases as fractions of the VCO period, and one VCO that
@@ -404,16 +468,43 @@ module shrydo_cal_tb;
     real drift_codes [0:3] = '{3.0, 15.5, 15.5, 28.0};
     int  drift_signs [0:3] = '{1, 1, -1, -1};
 
+    // Duty cycles of refclk. At 20 % the high time of 80 ns is shorter
+    // than a VCO period at code 16 when 10 MHz needs code 35 (7.2 MHz).
+    real duties      [0:5] = '{0.2, 0.25, 0.3, 0.5, 0.7, 0.8};
+    real duty_codes  [0:2] = '{0.4, 15.5, 35.0};
+
     initial begin
         for (int code = 0; code < 10; code++)
             for (int phase = 0; phase < 8; phase++)
                 for (int vco = 0; vco < 4; vco++)
                     run_case(1.0e7 / (CODE_OFFSET + target_codes[code]),
-                             ref_phases[phase], vco_phases[vco], 0);
+                             ref_phases[phase], vco_phases[vco], 0, 0.5);
 
         for (int drift = 0; drift < 4; drift++)
             run_case(1.0e7 / (CODE_OFFSET + drift_codes[drift]),
-                     ref_phases[drift * 2 + 1], vco_phases[drift % 3], drift_signs[drift]);
+                     ref_phases[drift * 2 + 1], vco_phases[drift % 3], drift_signs[drift], 0.5);
+
+        // A DAC step of 3.7 % and 4.2 % at code 8, with the sum of code 7
+        // just under the band or that of code 8 just over it
+        after_windows = HUNT_WINDOWS;
+        for (int extra = 0; extra < 2; extra++)
+            for (int side = 0; side < 2; side++) begin
+                dnl_code  = 8;
+                dnl_units = extra ? 0.75 : 0.5;
+                run_case(side ? 196.5 / (TRACK_WINDOWS * WINDOW_S * (CODE_OFFSET + 8 + dnl_units))
+                              : 187.5 / (TRACK_WINDOWS * WINDOW_S * (CODE_OFFSET + 7)),
+                         ref_phases[extra * 4 + side * 2], vco_phases[extra + side], 0, 0.5);
+            end
+        dnl_code      = 99;
+        dnl_units     = 0.0;
+        after_windows = AFTER_WINDOWS;
+
+        for (int duty = 0; duty < 6; duty++)
+            for (int code = 0; code < 3; code++)
+                for (int phase = 0; phase < 3; phase++)
+                    run_case(1.0e7 / (CODE_OFFSET + duty_codes[code]),
+                             ref_phases[phase * 3 + 1] * duties[duty] / 0.5,
+                             vco_phases[(duty + code + phase) % 4], 0, duties[duty]);
 
         $display("failures = %0d", failures);
         $finish(0);

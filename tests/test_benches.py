@@ -59,6 +59,23 @@ def test_top_known_answers(tmp_path):
     assert figures["settle_us"] == pytest.approx(settle, abs=0.003)
     assert figures["fwd_bias_v"] == pytest.approx(0.30, abs=1e-3)
     assert figures["vhigh_short_v"] == pytest.approx(0.12, abs=1e-3)
+    assert figures["below_vss_v"] == pytest.approx(0.20, abs=1e-3)
+    assert figures["reenable_ready_us"] == pytest.approx(60.0 - 34.0005, abs=0.003)
+    assert figures["reenable_error_pct"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_top_worst_below_vss_either_order(tmp_path):
+    figures, _ = run_bench("top", "fake_shrydo.spice", tmp_path, fake_under_bot=0.30, fake_under_gtn=0.10)
+    assert figures["below_vss_v"] == pytest.approx(0.30, abs=1e-3)
+    figures, _ = run_bench("top", "fake_shrydo.spice", tmp_path, fake_under_bot=0.10, fake_under_la=0.35)
+    assert figures["below_vss_v"] == pytest.approx(0.35, abs=1e-3)
+
+
+def test_top_without_second_ready_gives_no_reenable_figures(tmp_path):
+    figures, log = run_bench("top", "fake_shrydo.spice", tmp_path, fake_ready2="80u")
+    assert "reenable_ready_us" not in figures
+    assert "reenable_error_pct" not in figures
+    assert figures["vout_ratio"] == pytest.approx(3.42 / (1.8 - 0.5e-3), rel=1e-4)
 
 
 def test_top_worst_junction_either_order(tmp_path):
@@ -74,7 +91,7 @@ def test_top_worst_junction_in_booster_or_selector(tmp_path):
 
 
 def test_top_without_ready_gives_no_figures(tmp_path):
-    figures, log = run_bench("top", "fake_shrydo.spice", tmp_path, fake_ready="40u")
+    figures, log = run_bench("top", "fake_shrydo.spice", tmp_path, fake_ready="40u", fake_ready2="80u")
     assert "vout_ratio" not in figures
     assert "ready_us" not in figures
     assert "tready" in log and "failed" in log.lower()
@@ -99,6 +116,7 @@ def test_powerup_ready_last(tmp_path):
     assert figures["cal_error_pct"] == pytest.approx(2.0, abs=0.01)
     assert figures["fwd_bias_v"] == pytest.approx(0.30, abs=1e-3)
     assert figures["vhigh_short_v"] == pytest.approx(0.12, abs=1e-3)
+    assert figures["below_vss_v"] == pytest.approx(0.20, abs=1e-3)
 
 
 def test_powerup_worst_junction_in_selector(tmp_path):
@@ -151,3 +169,31 @@ def test_clockdrift_late_ready(tmp_path):
     figures, _ = run_bench("clockdrift", "fake_clock.spice", tmp_path, fake_ready="30u", fake_f2="9.6meg")
     assert figures["cal_error_pct"] == pytest.approx(4.0, abs=0.01)
     assert figures["ready_margin_us"] == pytest.approx(-2.5, abs=0.003)
+
+
+# ----------------------------------------------------------------------
+# start
+# ----------------------------------------------------------------------
+
+def test_start_known_answers(tmp_path):
+    figures, _ = run_bench("start", "fake_start.spice", tmp_path)
+    assert figures["cmp_up_mv"] == pytest.approx(20.0, abs=1.0)
+    assert figures["cmp_down_mv"] == pytest.approx(-12.0, abs=1.0)
+    assert figures["cmp_worst_mv"] == pytest.approx(20.0, abs=1.0)
+    assert figures["vhigh_short_v"] == pytest.approx(0.07, abs=1e-3)
+    assert figures["por_release_v"] == pytest.approx(1.3, abs=2e-3)
+
+
+def test_start_worst_switching_point_either_side(tmp_path):
+    figures, _ = run_bench("start", "fake_start.spice", tmp_path, fake_up=0.010, fake_down=-0.030)
+    assert figures["cmp_worst_mv"] == pytest.approx(30.0, abs=1.0)
+    figures, _ = run_bench("start", "fake_start.spice", tmp_path, fake_up=0.035, fake_down=0.005)
+    assert figures["cmp_worst_mv"] == pytest.approx(35.0, abs=1.0)
+
+
+def test_start_without_events_gives_no_figures(tmp_path):
+    figures, log = run_bench("start", "fake_start.spice", tmp_path, fake_up=0.6, fake_por=2.5)
+    assert "cmp_up_mv" not in figures
+    assert "cmp_worst_mv" not in figures
+    assert "por_release_v" not in figures
+    assert "failed" in log.lower()
