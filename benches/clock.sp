@@ -19,7 +19,7 @@ VLEV lev 0 {vdd}
 
 XVCO vin 0 en t4 t3 t2 t1 t0 clk shrydo_vco
 XCAL vin 0 refclk clk en t4 t3 t2 t1 t0 soft ready shrydo_logic
-XPHASE vin 0 clk soft gbn gbp gbs a1 a2 shrydo_phase
+XPHASE vin 0 clk soft 0 gbn gbp gbs a1 a2 shrydo_phase
 CREADY ready 0 20f
 
 .tran 0.2n {tstop} 0 1n

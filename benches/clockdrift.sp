@@ -1,4 +1,4 @@
-Shrydo clockdrift: calibrated clock after VIN moves from 1.6 to 1.95 V
+Shrydo clockdrift: calibrated clock after VIN moves across its range
 * ----------------------------------------------------------------------
 * clockdrift.sp   tracking of the trim code after READY
 * ----------------------------------------------------------------------
@@ -7,12 +7,12 @@ Shrydo clockdrift: calibrated clock after VIN moves from 1.6 to 1.95 V
 .include ../cells/shrydo_phase.spice
 .include ../cells/shrydo_logic.spice
 
-* VIN moves across the whole input range about 1.5 us after READY.
-* Tracking decides every four windows (19.2 us), so the clock is measured
-* after the third decision that follows READY.
-.param ten=0.5u tmove=27.5u tstop=87u
+* VIN moves from vfrom to vto about 1.5 us after READY. Tracking decides
+* every four windows (19.2 us), so the clock is measured after the third
+* decision that follows READY. EN and REFCLK stay at the lower supply.
+.param ten=0.5u tmove=27.5u tstop=87u vfrom=1.6 vto=1.95
 
-VSUP vsup 0 pwl(0 1.6 {tmove} 1.6 {tmove+2u} 1.95)
+VSUP vsup 0 pwl(0 {vfrom} {tmove} {vfrom} {tmove+2u} {vto})
 RSUP vsup vin 1
 VEN enp 0 pwl(0 0 {ten} 0 {ten+1n} 1.6)
 REN enp en 50
@@ -21,7 +21,7 @@ RREF refp refclk 50
 
 XVCO vin 0 en t4 t3 t2 t1 t0 clk shrydo_vco
 XCAL vin 0 refclk clk en t4 t3 t2 t1 t0 soft ready shrydo_logic
-XPHASE vin 0 clk soft gbn gbp gbs a1 a2 shrydo_phase
+XPHASE vin 0 clk soft 0 gbn gbp gbs a1 a2 shrydo_phase
 CREADY ready 0 20f
 
 .tran 0.2n {tstop} 0 1n

@@ -17,7 +17,7 @@ RVIN1 vin1_src vin1 0.5
 REN1  vin1 en1 50
 VOUT1 vout1_src 0 pwl(0 {vdd-0.4} 1u {vdd-0.4} {1u+tsweep} {vdd+0.4} {1u+2*tsweep} {vdd-0.4})
 ROUT1 vout1_src vout1 100
-XSWEEP vin1 0 vout1 en1 vhigh1 run1 runb1 shrydo_start
+XSWEEP vin1 0 vout1 en1 vhigh1 run1 runb1 vlow1 shrydo_start
 COUT1  vout1 0 820p
 CRUN1  run1  0 50f
 CRUNB1 runb1 0 20f
@@ -34,7 +34,7 @@ IBOOST vhigh1 0 25u
 VRAMP  ramp_src 0 pwl(0 0 {tramp} {vdd})
 RRAMP  ramp_src vin2 0.5
 REN2   vin2 en2 50
-XRAMP  vin2 0 vout2 en2 vhigh2 run2 runb2 shrydo_start
+XRAMP  vin2 0 vout2 en2 vhigh2 run2 runb2 vlow2 shrydo_start
 COUT2  vout2 0 820p
 RLOAD2 vout2 0 16k
 CRUN2  run2  0 50f

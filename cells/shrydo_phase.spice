@@ -2,7 +2,7 @@
 * shrydo_phase.spice   non-overlapping two-phase generator and drivers
 * ----------------------------------------------------------------------
 
-.subckt shrydo_phase VIN VSS CLK SOFT GBN GBP GBS A1 A2
+.subckt shrydo_phase VIN VSS CLK SOFT VLOW GBN GBP GBS A1 A2
 
 * ----------------------------------------------------------------------
 * Non-overlap core, phase 1 while CLK is low
@@ -33,16 +33,26 @@ XDL2 P2 D2 VIN VSS shrydo_phase_delay
 
 * MBN opens two slow stages after P1 falls, behind MTN. Opened first,
 * it left both plates floating when MTN's channel charge arrived, and
-* BOT fell to -0.31 V in every dead time.
+* BOT fell to -0.31 V in every dead time. While VOUT is below VIN it
+* stays closed until P2 rises, so TOP has settled onto VOUT through the
+* early MTP before BOT is let go.
 XDL4 P1 P1D VIN VSS shrydo_phase_short
-XB1 P1 P1D GBN VIN VSS shrydo_phase_buf_mbn
+XIP2N P2B P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XIP2P P2B P2 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB1 P1 P1D VLOW P2B GBN VIN VSS shrydo_phase_buf_mbn
 XB2 P1 A1 VIN VSS shrydo_phase_buf_small
 
 * ----------------------------------------------------------------------
 * Phase 2 outputs: the booster's MTP channel, then MBS and MBP
 * ----------------------------------------------------------------------
 
-XB3 P2 A2 VIN VSS shrydo_phase_buf_small
+* While VOUT is below VIN, A2 = NOT P1, so MTP closes as phase 1 ends
+* and holds TOP at VOUT while MBN still holds BOT. Closed at the start of
+* phase 2 instead, it pulled the floating plates down towards VOUT, and
+* BOT fell to -0.41 V at the first cycles of the ff_hot supply ramp.
+XIP1N P1B P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XIP1P P1B P1 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB3 P2 VLOW P1B A2 VIN VSS shrydo_phase_buf_a2
 
 * MBP closes a two-stage delay after A2 rises, so MTP closes first,
 * and opens as soon as P2 falls; minimum NAND into one inverter
@@ -111,18 +121,38 @@ XP2 OUT X1 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 .ends shrydo_phase_short
 
 * ----------------------------------------------------------------------
-* Buffer to MBN's gate, OUT = IN OR LATE, 0.2 pF in about 1 ns
+* Buffer to MBN's gate, OUT = IN OR LATE OR (LOW AND HOLD)
 * ----------------------------------------------------------------------
 
-.subckt shrydo_phase_buf_mbn IN LATE OUT VIN VSS
-* NOR, series PMOS at twice the single inverter's width
+.subckt shrydo_phase_buf_mbn IN LATE LOW HOLD OUT VIN VSS
+* complex gate, three PMOS in series at three times the inverter's width
 XN1 X1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN1L X1 LATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1 X1M IN VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP1L X1 LATE X1M VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN1W X1 LOW X1S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.58
+XN1H X1S HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=1.58 ps=2.58
+XP1 X1M IN VIN VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XP1L X1N LATE X1M VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XP1W X1 LOW X1N VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XP1H X1 HOLD X1N VIN sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN2 OUT X1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 OUT X1 VIN VIN sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 .ends shrydo_phase_buf_mbn
+
+* ----------------------------------------------------------------------
+* Buffer to the booster's A2, OUT = IN OR (LOW AND EARLY)
+* ----------------------------------------------------------------------
+
+.subckt shrydo_phase_buf_a2 IN LOW EARLY OUT VIN VSS
+* AOI21 with the strength of the small buffer's first stage
+XN1 X1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XN1L X1 LOW X1S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.58
+XN1E X1S EARLY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=1.58 ps=2.58
+XP1 X1 IN X1M VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1L X1M LOW VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1E X1M EARLY VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 OUT X1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 OUT X1 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends shrydo_phase_buf_a2
 
 * ----------------------------------------------------------------------
 * Buffer to a booster input, about 50 fF

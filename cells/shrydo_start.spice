@@ -2,7 +2,7 @@
 * shrydo_start.spice   precharge, well selector and power-on reset
 * ----------------------------------------------------------------------
 
-.subckt shrydo_start VIN VSS VOUT EN VHIGH RUN RUNB
+.subckt shrydo_start VIN VSS VOUT EN VHIGH RUN RUNB VLOW
 
 * ----------------------------------------------------------------------
 * Native precharge
@@ -78,6 +78,12 @@ XMI3N compare_buf_b compare_buf VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0
 XMI4P vout_sel compare_b VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper, weaker than the clamp
 XMI4N vout_sel compare_b VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
 XMCLAMP vout_sel detect VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ beats the taper PMOS
+
+* VOUT below VIN, at VIN level for the phase generator
+* The input swings to VHIGH, so both devices are 5 V. The clamp makes
+* VLOW high until the reset detector trips.
+XMLOWP VLOW vout_sel VIN VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ light load on vout_sel
+XMLOWN VLOW vout_sel VSS VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ light load on vout_sel
 
 * switch drivers
 * The pull-down is strong and the pull-up weak. A switch then turns on

@@ -2,7 +2,7 @@
 Shrydo design notes
 =====================
 
-Each entry is a design failure met while building the first cut, with its cause and the fix that went in. Figures name the run that showed them.
+Each entry is a design failure met while building the design, with its cause and the fix that went in. Figures name the run that showed them.
 
 1 Doubler core and drivers
 ==========================
@@ -26,6 +26,18 @@ The first soft start discharged MBP's gate through a weak NMOS. At tt and ff_hot
 1.5 Booster latch node lifted above VHIGH
 -----------------------------------------
 The first forward-bias figure looked only at the core's plates, VIN, VOUT and GTP. Once it covered every PMOS source and drain in the booster and the selector, the booster's latch node LB gave the largest figure: 0.381 V at ff_hot on the power-up ramp and 0.378 V at ff_hot from enable, against 0.307 V at MTP's drain (whole sign-off run, and signoff sim with each node's maximum printed). LB sits at VHIGH through the 1 um pull-up MP2 when A2B rises, and the gate-drain capacitance of ML2 lifts it before ML2 pulls it down. The inverter that makes A2B was cut from 2/4 um at L = 0.15 um to 0.42/0.84 um at L = 0.5 um, which slows that edge. At ff_hot the figure fell to 0.319 V from enable and 0.321 V on the ramp, and at ss_cold VOUT, ripple and settling stayed within 1 mV, 0.1 mV and 0.01 us of their earlier values (signoff sim of top and powerup at ff_hot, and a direct run of top at ss_cold).
+
+1.6 GTN kicked below VSS at the first phase 2
+---------------------------------------------
+Before enable GTN floated at its operating-point level of 0.36 V with DA at VIN, because MA refills it only once BB has been boosted. The first falling edge of DA then took GTN to -0.71 V at tt, where MA's drain junction to the substrate conducted. DA is now A1 AND RUN, so it rests low while RUN is low, and two small natives gated by RUNB hold GTN and BB near VIN in that state. The first GTN edge after enable now goes up. In a 4 us run of the whole circuit from enable (signoff sim at tt, ss_cold, ss_hot and ff_hot, schematic) GTN stayed at or above 1.39 V at every corner.
+
+1.7 Plates dragged below VSS at the end of phase 1
+--------------------------------------------------
+MBN's gate fell together with GTN, so both plates floated while MTN's channel charge arrived, and BOT fell to -0.29 to -0.31 V in every dead time. MBN is now driven by P1 OR P1D, where P1D is P1 through two L = 2 um inverters, so it opens after MTN and holds BOT while MTN's charge is dumped. The steady-state dip fell to about 0.06 V at every corner in the same runs. The largest excursion that remains is at the first phase 2 after enable, when VOUT still sits a native threshold below VIN and MTP, closing first, pulls the floating pair towards VOUT until MBS closes. It reached 0.356 V at tt and 0.27 V at the other corners, inside the 0.4 V limit of the below_vss row.
+
+1.8 Latch node LA kicked below VSS
+----------------------------------
+When A2 falls, ML1's gate charge reaches LA while it is held by nothing, because MP1 turns on only after the slow A2B edge. LA fell to -0.37 V every cycle. A weak keeper from LA to VSS gated by LC cut this to -0.19 V at tt but fought MP1 at ss_cold, where LA took about 50 ns to rise at start-up with VHIGH near 1.6 V. It was replaced by a half-size dummy nfet_g5v0d10v5 on LA, driven by a fast inverted copy of A2, which returns the same charge at the same edge. LA then stayed above -0.16 V at every corner and rose within 1 ns at ss_cold (4 us runs from enable, schematic).
 
 2 Start-up block
 ================
@@ -55,6 +67,10 @@ With 400 um steered switches a 3 mA pulse drooped VHIGH by 0.135 V at ss_cold. T
 2.6 Comparator offset from unequal device widths
 ------------------------------------------------
 A 2:4 width ratio between the two sides moved the switching points to +62 and -35 mV, because the kit's threshold shift depends on total width. Both sides are now built from identical 2 um unit devices.
+
+2.7 VHIGH shortfall under comparator mismatch
+---------------------------------------------
+Over ten mismatch samples of the start bench at tt, one sample switched the selector 28 mV above VIN, and a booster pulse during the changeover left VHIGH 0.204 V below VOUT, against the 0.2 V limit. The decoupling capacitor from VHIGH to VIN was doubled to 20 pF, which brought that sample to 0.166 V (signoff sim of the start bench, 10 samples at tt).
 
 3 VCO
 =====
@@ -119,3 +135,11 @@ ngspice lowers trtol from 7 to 1 for the whole circuit as soon as an XSPICE devi
 4.5 Reset edge lost at time zero
 --------------------------------
 With the VCO stopped during reset, as in the clock bench, the logic never left its reset state. d_cosim applies the first input values before Icarus arms the flops, so a reset that is already high at time zero gives no edge, and the reset synchroniser stayed unknown until a clock edge came during reset. The first top runs reached READY all the same, most likely because their clock gave an edge during reset; that was not isolated further. The d_cosim wrapper now delays its reset input by 1 ps, and the clock bench reaches READY with the clock held still during reset.
+
+4.6 Reference edges lost at a short REFCLK high time
+----------------------------------------------------
+The synchroniser sampled REFCLK's level with the VCO clock, so a high time shorter than one VCO period could fall between two VCO edges and be lost, which lengthened a window by 8 %. At ff, 1.95 V, 125 C with high passives and 30 % duty the search ended at 5.9 MHz and READY did not rise again after a re-enable. A toggle flop on REFCLK now flips once per reference period and its level is synchronised instead. The toggle leaves reset through two REFCLK flops, so the first window opens on the second toggle, which is still the fourth reference edge after release. The logic bench sweeps the duty from 20 to 80 %, and the clock bench at tt with 25 % duty settled on code 13 with an error of 0.38 % (signoff sim with duty = 0.25, schematic).
+
+4.7 Tracking band of one count
+------------------------------
+After READY a count outside 47 to 49 stepped the code. One count is 2.1 % and a code step up to 2.9 %, so the tracked clock could rest 4.7 % from 10 MHz. Tracking now sums four windows and steps outside 188 to 196, which holds a step of up to 3.7 % without hunting even where the sum reads one count off at each end, and a single window outside 45 to 51 steps at once so that a large supply move is followed window by window. A band of 190 to 194 made the logic bench's 3.7 % and 4.2 % DAC-step cases reverse direction every decision.

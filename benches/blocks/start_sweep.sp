@@ -17,7 +17,7 @@
 VRAMP  ramp_src 0 PWL(0 0 {ramp_time} {vdd})
 RRAMP1 ramp_src vin1 0.5
 REN1   vin1 en1 50
-XRAMP  vin1 0 vout1 en1 vhigh1 run1 runb1 shrydo_start
+XRAMP  vin1 0 vout1 en1 vhigh1 run1 runb1 vlow1 shrydo_start
 COUT1  vout1 0 820p
 RLOAD1 vout1 0 16k
 CRUN1  run1  0 50f
@@ -26,7 +26,7 @@ CRUNB1 runb1 0 20f
 * same ramp with EN low, precharge alone
 RRAMP5 ramp_src vin5 0.5
 REN5   en5 0 50
-XPRE   vin5 0 vout5 en5 vhigh5 run5 runb5 shrydo_start
+XPRE   vin5 0 vout5 en5 vhigh5 run5 runb5 vlow5 shrydo_start
 COUT5  vout5 0 820p
 RLOAD5 vout5 0 16k
 CRUN5  run5  0 50f
@@ -36,7 +36,7 @@ CRUNB5 runb5 0 20f
 VSLOW  slow_src 0 PWL(0 0 {slow_time} {vdd} {2*slow_time} 0)
 RSLOW  slow_src vin7 0.5
 REN7   vin7 en7 50
-XSLOW  vin7 0 vout7 en7 vhigh7 run7 runb7 shrydo_start
+XSLOW  vin7 0 vout7 en7 vhigh7 run7 runb7 vlow7 shrydo_start
 COUT7  vout7 0 820p
 RLOAD7 vout7 0 16k
 CRUN7  run7  0 50f
@@ -51,7 +51,7 @@ RVIN2  vin2_src vin2 0.5
 REN2   vin2 en2 50
 VOUT2  vout2_src 0 PWL(0 0 {sweep_start} 0 {sweep_start+sweep_time} {2*vdd} {sweep_start+2*sweep_time} 0)
 ROUT2  vout2_src vout2 100
-XSWEEP vin2 0 vout2 en2 vhigh2 run2 runb2 shrydo_start
+XSWEEP vin2 0 vout2 en2 vhigh2 run2 runb2 vlow2 shrydo_start
 
 * The output capacitor stays on VOUT as on the chip. Without it each booster
 * pulse drags VOUT 0.3 V through the 100 ohm source.
@@ -77,7 +77,7 @@ VEN3   en3_src 0 PULSE({vdd} 0 1u 1n 1n 1u 10u)
 REN3   en3_src en3 50
 VOUT3  vout3_src 0 {2*vdd}
 ROUT3  vout3_src vout3 100
-XEN    vin3 0 vout3 en3 vhigh3 run3 runb3 shrydo_start
+XEN    vin3 0 vout3 en3 vhigh3 run3 runb3 vlow3 shrydo_start
 COUT3  vout3 0 820p
 RLOAD3 vout3 0 16k
 CRUN3  run3  0 50f
@@ -89,11 +89,11 @@ CRUNB3 runb3 0 20f
 
 VIN4   vin4  0 {vdd}
 VOUT4  vout4 0 {2*vdd}
-XIDLE  vin4 0 vout4 vin4 vhigh4 run4 runb4 shrydo_start
+XIDLE  vin4 0 vout4 vin4 vhigh4 run4 runb4 vlow4 shrydo_start
 
 VIN6   vin6  0 {vdd}
 VOUT6  vout6 0 3.9
-XLEAK  vin6 0 vout6 vin6 vhigh6 run6 runb6 shrydo_start
+XLEAK  vin6 0 vout6 vin6 vhigh6 run6 runb6 vlow6 shrydo_start
 
 VREF   vref 0 {vdd}
 

@@ -22,6 +22,6 @@ VT0 T0 VSS 1.8
 VSO SOFT VSS 0
 .ends shrydo_logic
 
-.subckt shrydo_phase VIN VSS CLK SOFT GBN GBP GBS A1 A2
+.subckt shrydo_phase VIN VSS CLK SOFT VLOW GBN GBP GBS A1 A2
 RLD CLK VSS 1meg
 .ends shrydo_phase

@@ -10,7 +10,7 @@
 
 .param fake_up=0.020 fake_down=-0.012 fake_short=0.07 fake_por=1.3
 
-.subckt shrydo_start VIN VSS VOUT EN VHIGH RUN RUNB
+.subckt shrydo_start VIN VSS VOUT EN VHIGH RUN RUNB VLOW
 BHI VHIGH VSS v = max(v(VIN), v(VOUT)) - ((time > 6u && time < 6.1u) ? fake_short : 0)
 BGV GATE_VOUT VSS v = (time < 5u ? v(VOUT) - v(VIN) > fake_up : v(VOUT) - v(VIN) > fake_down) ? 0 : v(VHIGH)
 BRUN RUN VSS v = v(VIN) > fake_por ? v(VIN) : 0
