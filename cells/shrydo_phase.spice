@@ -34,25 +34,26 @@ XDL2 P2 D2 VIN VSS shrydo_phase_delay
 * MBN opens two slow stages after P1 falls, behind MTN. Opened first,
 * it left both plates floating when MTN's channel charge arrived, and
 * BOT fell to -0.31 V in every dead time. While VOUT is below VIN it
-* stays closed until P2 rises, so TOP has settled onto VOUT through the
-* early MTP before BOT is let go.
+* stays closed until D1 falls and releases P2, so TOP has settled onto
+* VOUT through the early MTP before BOT is let go. D1 is low after
+* phase 2, so the hold never meets MBS or MBP.
 XDL4 P1 P1D VIN VSS shrydo_phase_short
-XIP2N P2B P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XIP2P P2B P2 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB1 P1 P1D VLOW P2B GBN VIN VSS shrydo_phase_buf_mbn
+XB1 P1 P1D VLOW D1 GBN VIN VSS shrydo_phase_buf_mbn
 XB2 P1 A1 VIN VSS shrydo_phase_buf_small
 
 * ----------------------------------------------------------------------
 * Phase 2 outputs: the booster's MTP channel, then MBS and MBP
 * ----------------------------------------------------------------------
 
-* While VOUT is below VIN, A2 = NOT P1, so MTP closes as phase 1 ends
-* and holds TOP at VOUT while MBN still holds BOT. Closed at the start of
-* phase 2 instead, it pulled the floating plates down towards VOUT, and
-* BOT fell to -0.41 V at the first cycles of the ff_hot supply ramp.
+* While VOUT is below VIN, A2 also covers the dead time after phase 1
+* (D1 high, P1 low), so MTP closes as phase 1 ends and holds TOP at VOUT
+* while MBN still holds BOT. Closed at the start of phase 2 instead, it
+* pulled the floating plates down towards VOUT, and BOT fell to -0.41 V
+* at the first cycles of the ff_hot supply ramp. MTP still opens as P2
+* falls.
 XIP1N P1B P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XIP1P P1B P1 VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB3 P2 VLOW P1B A2 VIN VSS shrydo_phase_buf_a2
+XB3 P2 VLOW D1 P1B A2 VIN VSS shrydo_phase_buf_a2
 
 * MBP closes a two-stage delay after A2 rises, so MTP closes first,
 * and opens as soon as P2 falls; minimum NAND into one inverter
@@ -70,13 +71,17 @@ XH1P GXB GX VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XS1N GBS GXB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1P GBS GXB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* MBP is held open while SOFT is high, GM = NAND(GXB, SOFTB), minimum
+* MBP is held open while SOFT or VLOW is high, GM = NAND(GXB, SOFTB),
+* minimum. With VOUT below VIN after an overload, MBP would drive a
+* transfer of about 90 mA, so MBS carries it as during SOFT.
 XM1N GM GXB GM1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2N GM1 SOFTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM1P GM GXB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2P GM SOFTB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XISN SOFTB SOFT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XISP SOFTB SOFT VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XISL SOFTB VLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XISP SOFTM SOFT VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XISQ SOFTB VLOW SOFTM VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * two stages to MBP's gate, fan-out of about 4
 XE1N GY GM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -139,16 +144,18 @@ XP2 OUT X1 VIN VIN sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 p
 .ends shrydo_phase_buf_mbn
 
 * ----------------------------------------------------------------------
-* Buffer to the booster's A2, OUT = IN OR (LOW AND EARLY)
+* Buffer to the booster's A2, OUT = IN OR (LOW AND HOLD AND EARLY)
 * ----------------------------------------------------------------------
 
-.subckt shrydo_phase_buf_a2 IN LOW EARLY OUT VIN VSS
-* AOI21 with the strength of the small buffer's first stage
+.subckt shrydo_phase_buf_a2 IN LOW HOLD EARLY OUT VIN VSS
+* AOI31 with the strength of the small buffer's first stage
 XN1 X1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XN1L X1 LOW X1S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.58
-XN1E X1S EARLY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=1.58 ps=2.58
+XN1L X1 LOW X1S VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.22 pd=3.58 ps=1.8
+XN1H X1S HOLD X1T VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22 as=0.22 pd=1.8 ps=1.8
+XN1E X1T EARLY VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22 as=0.44 pd=1.8 ps=3.58
 XP1 X1 IN X1M VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1L X1M LOW VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1H X1M HOLD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1E X1M EARLY VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN2 OUT X1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2 OUT X1 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -33,11 +33,15 @@ Before enable GTN floated at its operating-point level of 0.36 V with DA at VIN,
 
 1.7 Plates dragged below VSS at the end of phase 1
 --------------------------------------------------
-MBN's gate fell together with GTN, so both plates floated while MTN's channel charge arrived, and BOT fell to -0.29 to -0.31 V in every dead time. MBN is now driven by P1 OR P1D, where P1D is P1 through two L = 2 um inverters, so it opens after MTN and holds BOT while MTN's charge is dumped. The steady-state dip fell to about 0.06 V at every corner in the same runs. The largest excursion that remains is at the first phase 2 after enable, when VOUT still sits a native threshold below VIN and MTP, closing first, pulls the floating pair towards VOUT until MBS closes. It reached 0.356 V at tt and 0.27 V at the other corners, inside the 0.4 V limit of the below_vss row.
+MBN's gate fell together with GTN, so both plates floated while MTN's channel charge arrived, and BOT fell to -0.29 to -0.31 V in every dead time. MBN is now driven by P1 OR P1D, where P1D is P1 through two L = 2 um inverters, so it opens after MTN and holds BOT while MTN's charge is dumped. The steady-state dip fell to about 0.06 V at every corner in the same runs.
 
 1.8 Latch node LA kicked below VSS
 ----------------------------------
 When A2 falls, ML1's gate charge reaches LA while it is held by nothing, because MP1 turns on only after the slow A2B edge. LA fell to -0.37 V every cycle. A weak keeper from LA to VSS gated by LC cut this to -0.19 V at tt but fought MP1 at ss_cold, where LA took about 50 ns to rise at start-up with VHIGH near 1.6 V. It was replaced by a half-size dummy nfet_g5v0d10v5 on LA, driven by a fast inverted copy of A2, which returns the same charge at the same edge. LA then stayed above -0.16 V at every corner and rose within 1 ns at ss_cold (4 us runs from enable, schematic).
+
+1.9 Plates pulled towards a low VOUT at the first cycles
+--------------------------------------------------------
+At the first cycles after enable VOUT still sits a native threshold below VIN, and on the supply ramp VIN goes on rising after the reset releases. MTP, closing first at the start of phase 2, then pulled the floating pair towards VOUT until MBS closed. BOT reached -0.356 V at tt from enable and -0.411 V at ff_hot on the supply ramp, over the 0.4 V limit (signoff sim of top and powerup, schematic). The start-up block now gives VLOW, at VIN level, while its comparator sees VOUT below VIN. In that state the phase generator closes MTP as phase 1 ends, while MBN still holds BOT, and keeps MBN closed until P2 rises, so TOP settles towards VOUT with BOT held. Overlaps of MTN with MTP and of MBN with MTP are harmless there, because they only pass charge from VIN to the lower VOUT. The largest excursion below VSS became 0.265 V at ff_hot and 0.311 V at ss_cold on the ramp, and 0.17 to 0.27 V in 4 us runs from enable at tt, ss_cold and ff_hot. At ss_cold MTP's gate drive is only VIN at that time, so TOP has not fully settled when MBN opens.
 
 2 Start-up block
 ================

@@ -197,3 +197,32 @@ def test_start_without_events_gives_no_figures(tmp_path):
     assert "cmp_worst_mv" not in figures
     assert "por_release_v" not in figures
     assert "failed" in log.lower()
+
+
+# ----------------------------------------------------------------------
+# phase
+# ----------------------------------------------------------------------
+
+def test_phase_known_gaps(tmp_path):
+    figures, _ = run_bench("phase", "fake_phase.spice", tmp_path)
+    assert figures["gap_on_ns"] == pytest.approx(5.0, abs=0.2)
+    assert figures["gap_off_ns"] == pytest.approx(7.0, abs=0.2)
+    assert figures["gap_ns"] == pytest.approx(5.0, abs=0.2)
+    assert figures["overlap_ns"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_phase_smaller_gap_either_side(tmp_path):
+    figures, _ = run_bench("phase", "fake_phase.spice", tmp_path, fake_on="8n", fake_off="3n")
+    assert figures["gap_ns"] == pytest.approx(3.0, abs=0.2)
+
+
+def test_phase_overlap_counted(tmp_path):
+    # GBP falls 2 ns before GBN in each of the nine cycles in the window
+    figures, _ = run_bench("phase", "fake_phase.spice", tmp_path, fake_lead="2n")
+    assert figures["overlap_ns"] == pytest.approx(18.0, abs=1.0)
+
+
+def test_phase_without_switching_gives_no_gap(tmp_path):
+    figures, log = run_bench("phase", "fake_phase.spice", tmp_path, fake_stuck=1)
+    assert "gap_ns" not in figures
+    assert "failed" in log.lower()
