@@ -1,14 +1,19 @@
 # ----------------------------------------------------------------------
-# Makefile   build and benches of the Shrydo logic
+# Makefile   build, layout and checks of Shrydo
 # ----------------------------------------------------------------------
 
 IVERILOG := /usr/local/bin/iverilog -g2012
 VVP      := /usr/local/bin/vvp -n
 BUILD    := build
+PDK_ROOT ?= /opt/pdk
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 RTL      := rtl/shrydo_cal.sv
 
-.PHONY: rtl logic reset sim test check
+LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
+
+.PHONY: rtl logic reset layout layout-image sim test check
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -34,6 +39,25 @@ $(BUILD)/tb/%.vvp: tb/%.sv $(RTL)
 	$(IVERILOG) -s $* -o $@ $^
 
 # ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+# Magic keeps going after a Tcl error, so the GDS is removed first and
+# must exist afterwards
+$(BUILD)/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) $< < /dev/null > $(BUILD)/gds/$*.log 2>&1
+	@test -s $@ || { tail -20 $(BUILD)/gds/$*.log; echo "layout: $@ was not written" >&2; exit 1; }
+
+layout-image: doc/shrydo_core_layout.png
+
+doc/%_layout.png: $(BUILD)/gds/%.gds doc/layout_image.py
+	$(KLAYOUT_PYTHON) doc/layout_image.py $< $@
+
+# ----------------------------------------------------------------------
 # Whole circuit and checks
 # ----------------------------------------------------------------------
 
@@ -44,7 +68,7 @@ test:
 	python3 -m pytest -q tests
 
 # Every configuration runs whole; the pending list is printed either way
-check: rtl test
+check: rtl layout test
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \

@@ -34,28 +34,9 @@ XMTP TOP GTP VOUT VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16
 * Capacitors
 * ----------------------------------------------------------------------
 
-* flying capacitor, 83 units of 30 x 30 um, bottom plate toward the switches
-XCFLY TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=83
+* flying capacitor, 84 units of 30 x 30 um, bottom plate toward the switches
+XCFLY TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=84
 * output capacitor, 444 units, bottom plate on VSS
 XCOUT VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=444
-
-* ----------------------------------------------------------------------
-* Wire load estimates
-* ----------------------------------------------------------------------
-
-* CFLY bottom plate, metal3 over 0.075 mm2 of field with fringe
-CWBOT BOT VSS 1.1p
-* top plate, switch drains and the metal4 strap
-CWTOP TOP VSS 0.35p
-* VOUT strap across the COUT array
-CWOUT VOUT VSS 0.5p
-* gate straps of the switches
-CWGBN GBN VSS 40f
-CWGBP GBP VSS 60f
-CWGBS GBS VSS 20f
-CWGTN GTN VSS 60f
-CWGTP GTP VSS 60f
-* MTP n-well to substrate, about 300 um2 of well
-CWWELL VHIGH VSS 0.1p
 
 .ends shrydo_core

@@ -151,3 +151,23 @@ def test_clockdrift_late_ready(tmp_path):
     figures, _ = run_bench("clockdrift", "fake_clock.spice", tmp_path, fake_ready="30u", fake_f2="9.6meg")
     assert figures["cal_error_pct"] == pytest.approx(4.0, abs=0.01)
     assert figures["ready_margin_us"] == pytest.approx(-2.5, abs=0.003)
+
+
+# ----------------------------------------------------------------------
+# core_rout
+# ----------------------------------------------------------------------
+
+def test_core_rout_known_resistance(tmp_path):
+    figures, _ = run_bench("core_rout", "fake_core.spice", tmp_path)
+    assert figures["rout_ohm"] == pytest.approx(500.0, rel=0.01)
+
+
+def test_core_rout_follows_the_resistance(tmp_path):
+    figures, _ = run_bench("core_rout", "fake_core.spice", tmp_path, fake_rout=750)
+    assert figures["rout_ohm"] == pytest.approx(750.0, rel=0.01)
+
+
+def test_core_rout_without_gate_drive_gives_no_figure(tmp_path):
+    figures, log = run_bench("core_rout", "fake_core.spice", tmp_path, fake_gate_load=1)
+    assert "rout_ohm" not in figures
+    assert "GBN edges not found" in log
