@@ -44,8 +44,8 @@ $(BUILD)/tb/%.vvp: tb/%.sv $(RTL)
 
 layout: $(LAYOUTS)
 
-# Magic keeps going after a Tcl error, so the GDS is removed first and
-# must exist afterwards
+# Magic exits with 0 when its script stops on an error, so the GDS is
+# removed first and must exist afterwards
 $(BUILD)/gds/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@

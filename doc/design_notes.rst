@@ -119,3 +119,81 @@ ngspice lowers trtol from 7 to 1 for the whole circuit as soon as an XSPICE devi
 4.5 Reset edge lost at time zero
 --------------------------------
 With the VCO stopped during reset, as in the clock bench, the logic never left its reset state. d_cosim applies the first input values before Icarus arms the flops, so a reset that is already high at time zero gives no edge, and the reset synchroniser stayed unknown until a clock edge came during reset. The first top runs reached READY all the same, most likely because their clock gave an edge during reset; that was not isolated further. The d_cosim wrapper now delays its reset input by 1 ps, and the clock bench reaches READY with the clock held still during reset.
+
+5 Core layout
+=============
+
+The core is drawn by layout/shrydo_core.tcl from the kit's Magic generators, and ``make layout`` writes build/gds/shrydo_core.gds. A switch column on the left holds MTP, MTN, MBS, MBP and MBN from top to bottom. Each is a multi-finger device of the schematic's W, L and nf inside the generator's own guard ring, which is its body tie. MTP's n+ ring ties its well to VHIGH, and grounded p+ rings enclose MTP and the pair MBP and MBS. CFLY is 84 units of cap_mim_m3_1 (30 x 30 um) in 7 columns by 12 rows beside the switches, and COUT is 444 units in 37 columns by 12 rows, which tiles exactly. The bottom plates of each array form one metal3 sheet, and the top plates are joined by a metal4 strap over each column, running into an 8 um TOP bus and a 10 um VOUT bus above the arrays. VIN and VSS run on 6 um metal3 trunks along the left edge, the VSS return below the arrays is 10 um of metal3 to metal5, and nothing runs under CFLY. The layout is shown in doc/shrydo_core_layout.png (``make layout-image``).
+
+The generator's unit is 31.86 um wide because its bottom-plate pickup sits on the right, so the columns are placed at 32.0 um and the rows at 31.6 um. At 32.0 um the pickup keeps 0.56 um from the next top plate, against 0.4 um for wide metal4.
+
+5.1 Drawn block
+---------------
+
+The figures below come from ``signoff run signoff/shrydo_core.toml``, which found zero DRC errors (KLayout and Magic) and an LVS match.
+
+=================================  ==========================
+item                               value
+=================================  ==========================
+outline                            1467.9 x 410.1 um
+area                               0.602 mm2
+capacitor pitch                    32.0 x 31.6 um
+narrowest strap of the switches    2.2 um of metal2 (MBN)
+straps of MBP, MTN and MTP         4.65 um of metal2
+TOP bus, VOUT bus, VSS return      8, 10 and 10 um
+=================================  ==========================
+
+The transfer current peaks at 10 to 20 mA for a few nanoseconds at the start of each phase, and tens of mA in the first cycles. At 10 MHz and 200 uA the flying capacitor moves about 20 pC each way every cycle, about 0.4 to 0.5 mA on average in TOP, BOT and VIN. The narrowest strap on that path, MBN's 2.2 um of metal2, is rated 6.2 mA average and 13 mA rms at 90 C in the kit's technology LEF (2.8 and 6.1 mA/um), and every metal3 to metal5 strap is wider still.
+
+5.2 Unit matching of CFLY
+-------------------------
+
+The kit's model gives each cap_mim_m3_1 a local relative sigma of 4.7e-3 um divided by the square root of its area, where the drawn sides grow by 0.15 um at nominal. A 30 x 30 um unit therefore has a sigma of 0.0156 %. The 84 units are drawn and extracted as separate instances, so the total has a sigma of 0.0017 %, and the slow-switching output resistance 1/(C f) moves by the same fraction, 0.013 ohm at 763 ohm. CFLY is not ratioed against another capacitor, so its process corner (-12 and +12 % at cap low and cap high) sets its spread, not its matching.
+
+5.3 Extracted plate parasitics
+------------------------------
+
+The plate parasitics of the extracted core are listed below, from the netlist of the signoff run above (Magic, capacitance only). Shares are of CFLY at tt, 152.7 pF from the kit's model.
+
+=====================================  =========  ==============  ========
+parasitic                              extracted  share of CFLY   estimate
+=====================================  =========  ==============  ========
+BOT to VSS                             1135 fF    0.74 %          1.1 pF
+BOT to every net but TOP               1240 fF    0.81 %
+TOP to VSS                             49 fF      0.03 %
+TOP to every net but BOT               150 fF     0.10 %          0.35 pF
+=====================================  =========  ==============  ========
+
+Magic also extracts 7.13 pF from TOP to BOT and 38.3 pF from VOUT to VSS. Of these, 6.19 and 32.7 pF are the metal4 of each unit's top plate over its own metal3 bottom plate (876.8 um2 at 84.03 aF/um2 a unit), which the MIM model already holds, because the capm plate between them is at the top plate's potential. The extracted CFLY is therefore about 4 % larger than the drawn one.
+
+5.4 Output resistance of the core
+---------------------------------
+
+The core_rout bench drives the gates from sources through 100 ohm with 1 ns edges and 5 ns of dead time and loads VOUT with 200 uA beside 20 pF. Its results are listed below. The extracted figures come from the signoff run above; the last column was run by hand on the same extracted netlist, with TOP to BOT and VOUT to VSS reduced by the counted-twice overlap of section 5.3.
+
+=========  ==============  ==================  =========================
+corner     schematic       extracted layout    extracted, overlap removed
+=========  ==============  ==================  =========================
+tt         695.9 ohm       675.5 ohm           701.8 ohm
+ss_cold    625.0 ohm       611.7 ohm           631.6 ohm
+ff_hot     789.6 ohm       763.0 ohm           796.7 ohm
+=========  ==============  ==================  =========================
+
+The row's limit is 800 ohm. The margin at ff_hot is 37 ohm on the extracted netlist as signed off, but only 3 ohm once the overlap is removed, so the row passes partly on Magic's double count. The schematic figures have no wire loads (``signoff sim ... --schematic``).
+
+The whole circuit with the extracted core gave VOUT = 1.9165 x VIN, 22.3 mV of ripple and READY 25.8 us after EN at tt (``signoff sim signoff/shrydo.toml top --corner tt``, 269 s of CPU time including the extraction). That run carries the same double count, which at 26 ohm and 207 uA raises VOUT by about 5 mV (0.003 x VIN).
+
+5.5 Generator drawn at the wrong scale
+--------------------------------------
+
+A first script set ``units microns`` before calling the generators, and the devices came out at a fraction of their size with "Mcon width must be at least 0.17um" for every contact. The generators compute in Magic's default units, so the script leaves them alone and gives every coordinate of its own in um on the 5 nm internal grid.
+
+5.6 Via1 enclosure
+------------------
+
+The first full layout failed KLayout's via.5a rule 12 times and Magic's via.4a and via.5a rules 76 times, among them the gate and ring vias. A via1 drawn at its minimum of 0.26 um has 0.055 um of metal on each side, and the rule needs 0.085 um on two opposite sides. Every via1 now gets 0.03 um more metal1 and metal2 on all sides.
+
+5.7 Thick-oxide width at MTP's outer ring
+-----------------------------------------
+
+The kit's 5 V substrate ring around MTP left its thick-oxide marker narrower than the 0.6 um rule along its top side (hvi.1), because the ring's diffusion is only as wide as its contacts. The diffusion is widened to 0.6 um before the ring is drawn, which gives a marker 0.97 um wide.

@@ -165,3 +165,38 @@ The findings of the review of the last two changes are listed in the table below
      - the core netlist.
 
 The review also left one case open by hand: on the power-up ramp at ff_hot the first window opens only about 0.8 us after VIN settles, which is less than the VCO's settling time measured at a steady supply. The powerup bench covers it through the clock_powerup row, whose worst error was 1.30 % at ff_hot.
+
+5 Review of the core floorplan
+==============================
+
+The floorplan of the drawn core was reviewed before the arrays and straps were drawn. The findings are listed in the table below with what the layout does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The generator's unit is 31.86 um wide with its bottom-plate pickup on the right, so a 31.6 um column pitch breaks capm.5 and the metal4 spacing, and the review put the legal pitch at 33.06 um and the core at 0.61 mm2.
+     - serious
+     - The units stay the kit's generator cells, as the plan requires, at a column pitch of 32.0 um, which is clean in KLayout and Magic. The core is 1467.9 x 410.1 um, 0.602 mm2 against the 0.60 mm2 budget.
+     - drc and lvs of signoff/shrydo_core.toml; area figure shrydo_core.area_um2.
+   * - L2
+     - Bottom-plate charge is drawn from VOUT, because MBP closes after MTP, and anything routed under CFLY raises BOT's parasitic towards the efficiency limit.
+     - serious
+     - BOT is one metal3 sheet with nothing under CFLY, and extracts to 1.24 pF to every net but TOP. Closing MBP no later than MTP is a change of the phase generator and is not made here.
+     - extracted netlist of the core run; efficiency row of the top bench with the extracted core (run at tt only so far).
+   * - L3
+     - A metal5 VOUT bus over the TOP joint would add 0.30 pF to the top plate.
+     - minor
+     - The TOP bus and the VOUT bus lie side by side above the arrays and do not overlap, and the VSS return runs below the arrays. TOP extracts to 0.15 pF to every net but BOT.
+     - extracted netlist of the core run.
+   * - L4
+     - Strap resistance is not in a capacitance-only extraction, so the ripple row cannot see the spike across the VOUT and VSS straps.
+     - minor
+     - The VOUT bus is doubled on metal5 and the VSS return on metal4 and metal5. The extraction stays capacitance only, and the resistance is not simulated.
+     - not covered; listed in the pending list.

@@ -28,14 +28,14 @@ The blocks and their main signals are shown below. Every analog block is a SPICE
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit and the worst figure over the corners it is judged at. Every figure comes from the schematic (no layout is drawn yet) in one whole `signoff run signoff/shrydo.toml`, made by `.ci/run` in a fresh clone with an empty HOME on the first cut. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 125 C, high passives) and ff_hot (1.95 V, 125 C, low passives); mismatch runs are 10 fixed seeds at tt.
+The table below gives every row of the specification with its limit and the worst figure over the corners it is judged at. Every figure comes from the schematic with estimated wire loads in one whole `signoff run signoff/shrydo.toml`, made by `.ci/run` in a fresh clone with an empty HOME on the first cut, before the core was drawn. The two rows that name the extracted core also give one run at tt with the drawn core (`signoff sim signoff/shrydo.toml top --corner tt`); the other corners have not been run with it yet. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 125 C, high passives) and ff_hot (1.95 V, 125 C, low passives); mismatch runs are 10 fixed seeds at tt.
 
 | row | limit | measured | corner | source | bench |
 |-----|-------|----------|--------|--------|-------|
 | VOUT at 200 uA, whole circuit, typical corner | at least 1.85 x VIN | 1.911 x VIN | tt | schematic | top |
 | VOUT at 200 uA, every corner | at least 1.85 x VIN | 1.903 x VIN | ss_hot | schematic | top |
-| VOUT at 200 uA with the extracted core | at least 1.85 x VIN | 1.903 x VIN on the schematic; no extracted core yet | ss_hot | schematic | top |
-| output ripple at 200 uA with the extracted core | at most 40 mV | 28.2 mV on the schematic; no extracted core yet | ff_hot | schematic | top |
+| VOUT at 200 uA with the extracted core | at least 1.85 x VIN | 1.903 x VIN on the schematic; 1.917 x VIN at tt with the extracted core | ss_hot; tt | schematic; extracted core | top |
+| output ripple at 200 uA with the extracted core | at most 40 mV | 28.2 mV on the schematic; 22.3 mV at tt with the extracted core | ff_hot; tt | schematic; extracted core | top |
 | power efficiency at 200 uA, logic included | at least 65 % | not measured; 70.0 % for the analog blocks alone | ff_hot | schematic | top |
 | clock error after calibration | at most 5 % | 2.01 % | tt | schematic | clock |
 | clock error after calibration, mismatch | at most 5 % | 1.80 % | tt, seed 9 | schematic | clock |
