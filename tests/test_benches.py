@@ -226,3 +226,21 @@ def test_phase_without_switching_gives_no_gap(tmp_path):
     figures, log = run_bench("phase", "fake_phase.spice", tmp_path, fake_stuck=1)
     assert "gap_ns" not in figures
     assert "failed" in log.lower()
+
+# core_rout
+# ----------------------------------------------------------------------
+
+def test_core_rout_known_resistance(tmp_path):
+    figures, _ = run_bench("core_rout", "fake_core.spice", tmp_path)
+    assert figures["rout_ohm"] == pytest.approx(500.0, rel=0.01)
+
+
+def test_core_rout_follows_the_resistance(tmp_path):
+    figures, _ = run_bench("core_rout", "fake_core.spice", tmp_path, fake_rout=750)
+    assert figures["rout_ohm"] == pytest.approx(750.0, rel=0.01)
+
+
+def test_core_rout_without_gate_drive_gives_no_figure(tmp_path):
+    figures, log = run_bench("core_rout", "fake_core.spice", tmp_path, fake_gate_load=1)
+    assert "rout_ohm" not in figures
+    assert "GBN edges not found" in log
