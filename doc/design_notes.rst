@@ -123,7 +123,7 @@ With the VCO stopped during reset, as in the clock bench, the logic never left i
 5 Core layout
 =============
 
-The core is drawn by layout/shrydo_core.tcl from the kit's Magic generators, and ``make layout`` writes build/gds/shrydo_core.gds. A switch column on the left holds MTP, MTN, MBS, MBP and MBN from top to bottom. Each is a multi-finger device of the schematic's W, L and nf inside the generator's own guard ring, which is its body tie. MTP's n+ ring ties its well to VHIGH, and grounded p+ rings enclose MTP and the pair MBP and MBS. CFLY is 84 units of cap_mim_m3_1 (30 x 30 um) in 7 columns by 12 rows beside the switches, and COUT is 444 units in 37 columns by 12 rows, which tiles exactly. The bottom plates of each array form one metal3 sheet, and the top plates are joined by a metal4 strap over each column, running into an 8 um TOP bus and a 10 um VOUT bus above the arrays. VIN and VSS run on 6 um metal3 trunks along the left edge, the VSS return below the arrays is 10 um of metal3 to metal5, and nothing runs under CFLY. The layout is shown in doc/shrydo_core_layout.png (``make layout-image``).
+The core is drawn by layout/shrydo_core.tcl from the kit's Magic generators, and ``make layout`` writes build/gds/shrydo_core.gds. A switch column on the left holds MTP, MTN, MBS, MBP and MBN from top to bottom. Each is a multi-finger device of the schematic's W, L and nf inside the generator's own guard ring, which is its body tie. MTP's n+ ring ties its well to VHIGH, and grounded p+ rings enclose MTP and the pair MBP and MBS. CFLY is 84 units of cap_mim_m3_1 (30 x 30 um) in 7 columns by 12 rows beside the switches, and COUT is 444 units in 37 columns by 12 rows, which tiles exactly. The bottom plates of each array form one metal3 sheet, and the top plates are joined by a metal4 strap over each column, running into an 8 um TOP bus and a 20 um VOUT bus of metal4 and metal5 above the arrays. VIN and VSS run on 6 um metal3 trunks along the left edge, the VSS return below the arrays is 20 um of metal3 to metal5, and nothing runs under CFLY. The layout is shown in doc/shrydo_core_layout.png (``make layout-image``).
 
 The generator's unit is 31.86 um wide because its bottom-plate pickup sits on the right, so the columns are placed at 32.0 um and the rows at 31.6 um. At 32.0 um the pickup keeps 0.56 um from the next top plate, against 0.4 um for wide metal4.
 
@@ -135,12 +135,12 @@ The figures below come from ``signoff run signoff/shrydo_core.toml``, which foun
 =================================  ==========================
 item                               value
 =================================  ==========================
-outline                            1467.9 x 410.1 um
-area                               0.602 mm2
+outline                            1467.9 x 430.1 um
+area                               0.631 mm2
 capacitor pitch                    32.0 x 31.6 um
 narrowest strap of the switches    2.2 um of metal2 (MBN)
-straps of MBP, MTN and MTP         4.65 um of metal2
-TOP bus, VOUT bus, VSS return      8, 10 and 10 um
+straps of MBP, MTN and MTP         4.7 um of metal2
+TOP bus, VOUT bus, VSS return      8, 20 and 20 um
 =================================  ==========================
 
 The transfer current peaks at 10 to 20 mA for a few nanoseconds at the start of each phase, and tens of mA in the first cycles. At 10 MHz and 200 uA the flying capacitor moves about 20 pC each way every cycle, about 0.4 to 0.5 mA on average in TOP, BOT and VIN. The narrowest strap on that path, MBN's 2.2 um of metal2, is rated 6.2 mA average and 13 mA rms at 90 C in the kit's technology LEF (2.8 and 6.1 mA/um), and every metal3 to metal5 strap is wider still.
@@ -164,7 +164,7 @@ TOP to VSS                             49 fF      0.03 %
 TOP to every net but BOT               150 fF     0.10 %          0.35 pF
 =====================================  =========  ==============  ========
 
-Magic also extracts 7.13 pF from TOP to BOT and 38.3 pF from VOUT to VSS. Of these, 6.19 and 32.7 pF are the metal4 of each unit's top plate over its own metal3 bottom plate (876.8 um2 at 84.03 aF/um2 a unit), which the MIM model already holds, because the capm plate between them is at the top plate's potential. The extracted CFLY is therefore about 4 % larger than the drawn one.
+Magic also extracts 7.13 pF from TOP to BOT and 38.4 pF from VOUT to VSS. Of these, 6.19 and 32.7 pF are the metal4 of each unit's top plate over its own metal3 bottom plate (876.8 um2 at 84.03 aF/um2 a unit), which the MIM model already holds, because the capm plate between them is at the top plate's potential. The extracted CFLY is therefore about 4 % larger than the drawn one.
 
 5.4 Output resistance of the core
 ---------------------------------
@@ -181,7 +181,7 @@ ff_hot     789.6 ohm       763.0 ohm           796.7 ohm
 
 The row's limit is 800 ohm. The margin at ff_hot is 37 ohm on the extracted netlist as signed off, but only 3 ohm once the overlap is removed, so the row passes partly on Magic's double count. The schematic figures have no wire loads (``signoff sim ... --schematic``).
 
-The whole circuit with the extracted core gave VOUT = 1.9165 x VIN, 22.3 mV of ripple and READY 25.8 us after EN at tt (``signoff sim signoff/shrydo.toml top --corner tt``, 269 s of CPU time including the extraction). That run carries the same double count, which at 26 ohm and 207 uA raises VOUT by about 5 mV (0.003 x VIN).
+The whole circuit with the extracted core gave VOUT = 1.9165 x VIN, 22.4 mV of ripple and READY 25.8 us after EN at tt (``signoff sim signoff/shrydo.toml top --corner tt``, 356 s of CPU time including the extraction). That run carries the same double count, which at 26 ohm and 207 uA raises VOUT by about 5 mV (0.003 x VIN).
 
 5.5 Generator drawn at the wrong scale
 --------------------------------------

@@ -183,7 +183,7 @@ The floorplan of the drawn core was reviewed before the arrays and straps were d
    * - L1
      - The generator's unit is 31.86 um wide with its bottom-plate pickup on the right, so a 31.6 um column pitch breaks capm.5 and the metal4 spacing, and the review put the legal pitch at 33.06 um and the core at 0.61 mm2.
      - serious
-     - The units stay the kit's generator cells, as the plan requires, at a column pitch of 32.0 um, which is clean in KLayout and Magic. The core is 1467.9 x 410.1 um, 0.602 mm2 against the 0.60 mm2 budget.
+     - The units stay the kit's generator cells, as the plan requires, at a column pitch of 32.0 um, which is clean in KLayout and Magic. The core is 1467.9 x 430.1 um, 0.631 mm2 against the 0.60 mm2 budget, of which 0.03 mm2 is the widening of L4.
      - drc and lvs of signoff/shrydo_core.toml; area figure shrydo_core.area_um2.
    * - L2
      - Bottom-plate charge is drawn from VOUT, because MBP closes after MTP, and anything routed under CFLY raises BOT's parasitic towards the efficiency limit.

@@ -92,15 +92,15 @@ set top_island   57.5
 
 set cfly_x       [expr {$plate_left + 7.0 + $m3_half_x}]
 set cout_x       [expr {$cfly_x + ($cfly_columns - 1) * $unit_pitch_x + 33.0}]
-set array_y      [expr {14.0 + $m3_half_y}]
+set array_y      [expr {24.0 + $m3_half_y}]
 set array_bottom [expr {$array_y - $m3_half_y}]
 set array_top    [expr {$array_y + ($rows - 1) * $unit_pitch_y + $m3_half_y}]
 set right_edge   [expr {$cout_x + ($cout_columns - 1) * $unit_pitch_x + $m3_half_x}]
 
 # buses above the arrays
 set top_bus      [list [expr {$array_top + 0.6}] [expr {$array_top + 8.6}]]
-set vout_bus     [list [expr {$array_top + 10.1}] [expr {$array_top + 20.1}]]
-set vss_bus      {2 12}
+set vout_bus     [list [expr {$array_top + 10.1}] [expr {$array_top + 30.1}]]
+set vss_bus      {2 22}
 
 # ----------------------------------------------------------------------
 # Switches
@@ -118,11 +118,11 @@ array set family {
 
 # name  generator               family  finger_w  l     nf  center_y  gate  drain  source  ring
 set switches {
-    MTP  pfet_g5v0d10v5          hv_p    10        0.5   16  375       GTP   TOP    VOUT    VHIGH
-    MTN  nfet_g5v0d10v5          hv_n    10        0.5   26  355       GTN   TOP    VIN     VSS
-    MBS  pfet_01v8_hvt           lv_p    6         0.15  4   335       GBS   BOT    VIN     VIN
-    MBP  pfet_01v8_hvt           lv_p    10        0.15  36  320       GBP   BOT    VIN     VIN
-    MBN  nfet_01v8               lv_n    5         0.15  16  300       GBN   BOT    VSS     VSS
+    MTP  pfet_g5v0d10v5          hv_p    10        0.5   16  385       GTP   TOP    VOUT    VHIGH
+    MTN  nfet_g5v0d10v5          hv_n    10        0.5   26  365       GTN   TOP    VIN     VSS
+    MBS  pfet_01v8_hvt           lv_p    6         0.15  4   345       GBS   BOT    VIN     VIN
+    MBP  pfet_01v8_hvt           lv_p    10        0.15  36  330       GBP   BOT    VIN     VIN
+    MBN  nfet_01v8               lv_n    5         0.15  16  310       GBN   BOT    VSS     VSS
 }
 
 foreach {name generator kind finger_w length nf center_y gate drain source ring} $switches {
@@ -220,7 +220,7 @@ rect m2 $trunk_x(VSS) [expr {$bottom - 0.25}] [expr {$left + 0.06}] [expr {$bott
 
 set column_top [expr {[lindex [well_box MTP 1.6] 3] + 1.0}]
 rect m3 [lindex $vss_trunk 0] [lindex $vss_bus 0] [lindex $vss_trunk 1] $column_top
-rect m3 [lindex $vin_trunk 0] 290 [lindex $vin_trunk 1] 365
+rect m3 [lindex $vin_trunk 0] 300 [lindex $vin_trunk 1] 375
 
 # every m2 line that ends on a trunk lands through a via2 across it
 proc land {trunk y1 y2} {
@@ -314,11 +314,11 @@ rect m4 0 [lindex $vout_bus 0] $right_edge [lindex $vout_bus 1]
 rect m5 0 [lindex $vout_bus 0] $right_edge [lindex $vout_bus 1]
 rect via4 1.0 [expr {[lindex $vout_bus 0] + 0.5}] [expr {$right_edge - 1.0}] [expr {[lindex $vout_bus 1] - 0.5}]
 
-# VSS return below the arrays on metal3 to metal5, stitched every 20 um
+# VSS return below the arrays on metal3 to metal5, stitched every 10 um
 lassign $vss_bus y1 y2
 rect m4 0 $y1 $right_edge $y2
 rect m5 0 $y1 $right_edge $y2
-for {set x 2.0} {$x < $right_edge - 4.0} {set x [expr {$x + 20.0}]} {
+for {set x 2.0} {$x < $right_edge - 4.0} {set x [expr {$x + 10.0}]} {
     rect via3 $x [expr {$y1 + 0.5}] [expr {$x + 2.0}] [expr {$y2 - 0.5}]
     rect via4 [expr {$x + 2.5}] [expr {$y1 + 0.5}] [expr {$x + 4.9}] [expr {$y2 - 0.5}]
 }
@@ -327,7 +327,7 @@ for {set x 2.0} {$x < $right_edge - 4.0} {set x [expr {$x + 20.0}]} {
 # Pins and net names
 # ----------------------------------------------------------------------
 
-pin VIN   m3 1 [lindex $vin_trunk 0] 290 [lindex $vin_trunk 1] 292
+pin VIN   m3 1 [lindex $vin_trunk 0] 300 [lindex $vin_trunk 1] 302
 pin VSS   m3 2 0 [lindex $vss_bus 0] [lindex $vss_trunk 1] [lindex $vss_bus 1]
 pin VOUT  m4 3 0 [lindex $vout_bus 0] 2 [lindex $vout_bus 1]
 pin VHIGH m2 4 0 [expr {$ring_y(MTP) - 0.25}] 1 [expr {$ring_y(MTP) + 0.25}]

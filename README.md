@@ -35,7 +35,7 @@ The table below gives every row of the specification with its limit and the wors
 | VOUT at 200 uA, whole circuit, typical corner | at least 1.85 x VIN | 1.911 x VIN | tt | schematic | top |
 | VOUT at 200 uA, every corner | at least 1.85 x VIN | 1.903 x VIN | ss_hot | schematic | top |
 | VOUT at 200 uA with the extracted core | at least 1.85 x VIN | 1.903 x VIN on the schematic; 1.917 x VIN at tt with the extracted core | ss_hot; tt | schematic; extracted core | top |
-| output ripple at 200 uA with the extracted core | at most 40 mV | 28.2 mV on the schematic; 22.3 mV at tt with the extracted core | ff_hot; tt | schematic; extracted core | top |
+| output ripple at 200 uA with the extracted core | at most 40 mV | 28.2 mV on the schematic; 22.4 mV at tt with the extracted core | ff_hot; tt | schematic; extracted core | top |
 | power efficiency at 200 uA, logic included | at least 65 % | not measured; 70.0 % for the analog blocks alone | ff_hot | schematic | top |
 | clock error after calibration | at most 5 % | 2.01 % | tt | schematic | clock |
 | clock error after calibration, mismatch | at most 5 % | 1.80 % | tt, seed 9 | schematic | clock |
