@@ -197,3 +197,8 @@ The first full layout failed KLayout's via.5a rule 12 times and Magic's via.4a a
 -----------------------------------------
 
 The kit's 5 V substrate ring around MTP left its thick-oxide marker narrower than the 0.6 um rule along its top side (hvi.1), because the ring's diffusion is only as wide as its contacts. The diffusion is widened to 0.6 um before the ring is drawn, which gives a marker 0.97 um wide.
+
+5.8 Ripple from strap resistance
+--------------------------------
+
+The rows are judged on a capacitance-only extraction, which leaves out the resistance of the straps. With a 10 um VOUT bus and VSS return, a run of the whole circuit at ff_hot with the core extracted with resistance gave 41.0 mV of ripple against 26.7 mV without it, over the 40 mV limit. The transfer current of about 11 mA crosses the VOUT bus between MTP and COUT and the VSS return between COUT and the VSS pin, and the VOUT pin sits at MTP's end of the bus, so the pin sees the drop across both. Both straps were widened to 20 um and the VSS return stitched every 10 um. The same run then gave 32.9 mV with resistance and 26.4 mV without, and the core bench alone at ff_hot gave 23.8 mV with resistance against 27.9 mV before the change and 20.2 mV without resistance. Resistance raises the core's output resistance at ff_hot from 763.0 to 769.0 ohm. The runs with resistance used a copy of the configuration with parasitics "rc" (``signoff sim ... top --corner ff_hot``, 24 minutes of CPU time), which CI does not run.

@@ -198,5 +198,5 @@ The floorplan of the drawn core was reviewed before the arrays and straps were d
    * - L4
      - Strap resistance is not in a capacitance-only extraction, so the ripple row cannot see the spike across the VOUT and VSS straps.
      - minor
-     - The VOUT bus is doubled on metal5 and the VSS return on metal4 and metal5. The extraction stays capacitance only, and the resistance is not simulated.
-     - not covered; listed in the pending list.
+     - The VOUT bus and the VSS return are 20 um of metal4 and metal5 (VSS also metal3). With 10 um straps a run with resistance gave 41.0 mV of ripple at ff_hot, and with 20 um straps 32.9 mV (design notes, section 5.8). The sign-off extraction stays capacitance only.
+     - one run of the top bench at ff_hot with resistance, outside CI; listed in the pending list.
