@@ -63,7 +63,7 @@ The project adds the rows below, which hold the design to the cases its design r
 | clock error three windows after VIN moves from 1.6 to 1.95 V | at most 5 % | 4.72 % | ss_hot | schematic | clockdrift |
 | READY before VIN moves in that bench | at least 0.5 us | 0.72 us | ss_cold | schematic | clockdrift |
 
-Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. The whole CI run took 518 s of wall time on 8 cores and 3,525 s of CPU time (`.ci/run` in a fresh clone, measured with time). One top run at tt takes about 240 s of CPU time (`signoff sim signoff/shrydo.toml top --corner tt`, measured with time).
+Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. The whole CI run took 518 s of wall time on 8 cores and 3,525 s of CPU time (`.ci/run` in a fresh clone, measured with time), before the core was drawn; it has not been repeated since. One top run at tt took about 240 s of CPU time on the schematic core and 356 s with the extracted core, extraction included (`signoff sim signoff/shrydo.toml top --corner tt`, measured with time). The drawn core's own configuration (`signoff run signoff/shrydo_core.toml`: DRC, LVS, extraction, its row at three corners and its planted fault) took 402 s of wall time and 422 s of CPU time, most of it KLayout's DRC on one thread.
 
 ## 3 Use
 
