@@ -35,7 +35,7 @@ The table below gives every row of the specification with its limit and the wors
 | VOUT at 200 uA, whole circuit, typical corner | at least 1.85 x VIN | 1.911 x VIN | tt | schematic | top |
 | VOUT at 200 uA, every corner | at least 1.85 x VIN | 1.903 x VIN | ss_hot | schematic | top |
 | VOUT at 200 uA with the extracted core | at least 1.85 x VIN | 1.903 x VIN on the schematic; 1.917 x VIN at tt with the extracted core | ss_hot; tt | schematic; extracted core | top |
-| output ripple at 200 uA with the extracted core | at most 40 mV | 28.2 mV on the schematic; 22.3 mV at tt with the extracted core | ff_hot; tt | schematic; extracted core | top |
+| output ripple at 200 uA with the extracted core | at most 40 mV | 28.2 mV on the schematic; 22.4 mV at tt with the extracted core | ff_hot; tt | schematic; extracted core | top |
 | power efficiency at 200 uA, logic included | at least 65 % | not measured; 70.0 % for the analog blocks alone | ff_hot | schematic | top |
 | clock error after calibration | at most 5 % | 2.01 % | tt | schematic | clock |
 | clock error after calibration, mismatch | at most 5 % | 1.80 % | tt, seed 9 | schematic | clock |
@@ -63,7 +63,7 @@ The project adds the rows below, which hold the design to the cases its design r
 | clock error three windows after VIN moves from 1.6 to 1.95 V | at most 5 % | 4.72 % | ss_hot | schematic | clockdrift |
 | READY before VIN moves in that bench | at least 0.5 us | 0.72 us | ss_cold | schematic | clockdrift |
 
-Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. The whole CI run took 518 s of wall time on 8 cores and 3,525 s of CPU time (`.ci/run` in a fresh clone, measured with time). One top run at tt takes about 240 s of CPU time (`signoff sim signoff/shrydo.toml top --corner tt`, measured with time).
+Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. The whole CI run took 518 s of wall time on 8 cores and 3,525 s of CPU time (`.ci/run` in a fresh clone, measured with time), before the core was drawn; it has not been repeated since. One top run at tt took about 240 s of CPU time on the schematic core and 356 s with the extracted core, extraction included (`signoff sim signoff/shrydo.toml top --corner tt`, measured with time). The drawn core's own configuration (`signoff run signoff/shrydo_core.toml`: DRC, LVS, extraction, its row at three corners and its planted fault) took 402 s of wall time and 422 s of CPU time, most of it KLayout's DRC on one thread.
 
 ## 3 Use
 
