@@ -77,10 +77,4 @@ XMB2N GTP LC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
 XMB2P GTP LC VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=4
 + ad=3.48 as=5.22 pd=25.2 ps=37.7
 
-* wire load estimates
-CWDA DA VSS 30f
-CWLA LA VSS 5f
-CWLB LB VSS 5f
-CWLC LC VSS 10f
-
 .ends shrydo_boost

@@ -197,3 +197,29 @@ def test_start_without_events_gives_no_figures(tmp_path):
     assert "cmp_worst_mv" not in figures
     assert "por_release_v" not in figures
     assert "failed" in log.lower()
+
+
+# ----------------------------------------------------------------------
+# boost_drive
+# ----------------------------------------------------------------------
+
+def test_boost_known_levels(tmp_path):
+    figures, _ = run_bench("boost_drive", "fake_boost.spice", tmp_path)
+    assert figures["gtn_ratio"] == pytest.approx(1.9, abs=1e-3)
+    assert figures["gtn_low_v"] == pytest.approx(-0.05, abs=1e-3)
+    assert figures["gtp_swing_ratio"] == pytest.approx(0.97, abs=1e-3)
+
+
+def test_boost_other_levels(tmp_path):
+    figures, _ = run_bench("boost_drive", "fake_boost.spice", tmp_path,
+                           fake_gain=0.75, fake_low=0.03, fake_swing=0.9)
+    assert figures["gtn_ratio"] == pytest.approx(1.75, abs=1e-3)
+    assert figures["gtn_low_v"] == pytest.approx(0.03, abs=1e-3)
+    assert figures["gtp_swing_ratio"] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_boost_without_phase_one_gives_no_figures(tmp_path):
+    figures, log = run_bench("boost_drive", "fake_boost.spice", tmp_path, fake_load=100)
+    assert "gtn_ratio" not in figures
+    assert "gtp_swing_ratio" not in figures
+    assert "failed" in log.lower()
