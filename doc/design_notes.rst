@@ -119,3 +119,55 @@ ngspice lowers trtol from 7 to 1 for the whole circuit as soon as an XSPICE devi
 4.5 Reset edge lost at time zero
 --------------------------------
 With the VCO stopped during reset, as in the clock bench, the logic never left its reset state. d_cosim applies the first input values before Icarus arms the flops, so a reset that is already high at time zero gives no edge, and the reset synchroniser stayed unknown until a clock edge came during reset. The first top runs reached READY all the same, most likely because their clock gave an edge during reset; that was not isolated further. The d_cosim wrapper now delays its reset input by 1 ps, and the clock bench reaches READY with the clock held still during reset.
+
+5 Booster layout
+================
+
+5.1 Drawing
+-----------
+The booster is drawn by layout/shrydo_boost.tcl, which places every device of cells/shrydo_boost.spice from the kit's Magic generators and wires it by rule, and `make layout` writes build/gds/shrydo_boost.gds. CBB and the three CBA units lie along the bottom, with CBA's top plates joined on metal4 into a GTN bar. The MTN channel's devices form the left row above them and the MTP channel's devices the right row. Every device has the generator's own tap ring, p+ on VSS around each NMOS and native, n+ around each PMOS. The 1.8 V PMOS of each row share a well on VIN, and MP1, MP2, MB1P and MB2P share one well on VHIGH inside a grounded p+ ring. Every source, drain, gate and ring tap rises on metal2 to its net's metal3 track in the channel above its row, and the capacitor plates reach their tracks on metal4. VIN and VSS take the top two tracks and run across the block. The MTN channel's ports end at the left edge and the MTP channel's at the right edge.
+
+The block is 120.7 x 59.4 um (7,167 um2), figure shrydo_boost.area_um2 of `signoff run signoff/shrydo_boost.toml`, which passes DRC and LVS with 27 devices and 9 ports matched.
+
+The table below compares the wiring capacitance of the extracted layout (pex netlist of the same run, parasitics "c") with the estimates that the schematic carried until the layout was drawn. GTN's coupling to DA lies in parallel with CBA and adds 4.6 % to it.
+
+======  ============================  =========  ======================================
+net     schematic estimate            extracted  largest parts
+======  ============================  =========  ======================================
+GTN     none in the booster           269.0 fF   246.7 fF to DA, 13.5 fF to VSS
+BB      none                          30.8 fF    15.6 fF to DB, 7.7 fF to VSS
+GTP     none in the booster           15.5 fF    6.7 fF to VHIGH, 4.7 fF to VSS
+DA      30 fF                         311.1 fF   246.7 fF to GTN, 54.4 fF to VSS
+LA      5 fF                          17.5 fF    7.2 fF to VSS, 5.6 fF to VHIGH
+LB      5 fF                          9.9 fF     4.4 fF to VSS, 2.7 fF to VHIGH
+LC      10 fF                         16.8 fF    6.5 fF to VHIGH, 6.4 fF to VSS
+A2B     none                          6.4 fF     4.3 fF to VSS
+======  ============================  =========  ======================================
+
+The strap estimates of 60 fF on GTN and GTP in the core's schematic stay there until the core is drawn, and the booster's bench loads each gate with the same 60 fF.
+
+5.2 Booster rows
+----------------
+The booster's own bench (benches/boost_drive.sp) drives A1 and A2 through 1.5 kohm with 0.5 ns edges at 10 MHz and 5 ns of dead time, holds VHIGH at 1.9 x VIN through 10 ohm, and loads GTN and GTP with MTN, MTP and 60 fF each. The table below gives its figures on the extracted layout and on the schematic (`signoff sim signoff/shrydo_boost.toml boost_drive`, with and without --schematic).
+
+=========  =========================  =========================  ===========================
+corner     gtn_ratio, extracted       gtn_ratio, schematic       gtp_swing_ratio, extracted
+=========  =========================  =========================  ===========================
+tt         1.9210                     1.9221                     1.0000
+ss_cold    1.9321                     1.9336                     1.0000
+ff_hot     1.9073                     1.9078                     1.0000
+=========  =========================  =========================  ===========================
+
+The worst GTN level, 1.907 x VIN at ff_hot, leaves 0.157 x VIN above the 1.75 x VIN row, and GTN returns to within 0.3 mV of VIN in phase 2 at every corner. At the crossings (ss at 1.95 V and -40 C, ff at 1.6 V and 125 C, tt at -40 and 125 C, ss at 1.6 V and -40 C with low passives, ff at 1.95 V and 125 C with high passives) gtn_ratio stays between 1.907 and 1.932 and gtp_swing_ratio at 1.0000, run once outside CI with --at and a copy of the configuration with the passives exchanged.
+
+5.3 Metal1 minimum area of lone gate pads
+-----------------------------------------
+The first script joined only the gate pads at the top of each device. The bottom pad of every single-finger device then stood alone at 0.067 um2, and Magic's full rules reported 24 met1.6 errors against the 0.083 um2 minimum. The pads are now joined at both ends by metal1 bars, which also serve the alternating pads of the multi-finger L = 0.15 um devices.
+
+5.4 MTP turn-off delayed by the A2B wire
+----------------------------------------
+In the first placement the A2 inverters sat in the MTN row, and A2B crossed to the latch on metal4. Extraction gave A2B 17.6 fF and LA 20.6 fF, and the time from A2 falling to GTP reaching VHIGH - 1 V grew from 1.40, 1.89 and 1.28 ns on the schematic to 2.65, 3.99 and 2.26 ns at tt, ss_cold and ff_hot (boost_drive run decks with two added measures). At ss_cold that left 1.5 ns before GTN reached 1.5 x VIN. Removing the wire capacitance of each net in turn showed A2B as the largest share (0.66 ns at tt), then LA (0.41 ns). The A2 inverters now sit beside ML2 with their own VIN well, and the nets that set the delay take the tracks nearest their row. A2B fell to 6.4 fF and the delay to 2.17, 3.04 and 1.94 ns, which leaves 2.5 ns before GTN rises at ss_cold. The rest of the difference from the schematic is the wire that remains, worth 0.23, 0.34, 0.17 and 0.11 ns at tt when that of A2B, LA, LB or LC is removed in turn.
+
+5.5 Supply current of the wire
+------------------------------
+In the booster's bench at tt the extracted layout draws 11.5 uA from VIN and 16.5 uA from VHIGH, against 8.7 and 13.5 uA for the schematic without wire loads. With every wiring capacitor removed from the extracted netlist the currents return to 8.8 and 13.9 uA, so the difference is the charging of the wire. Because VHIGH's charge comes from VOUT, it counts twice at VIN, and the booster's wire costs about 8 uA at VIN in all. In the top bench at tt the analog efficiency fell from 74.82 % with the booster's schematic to 73.11 % with its extracted layout, VOUT from 1.9094 to 1.9078 x VIN, and ripple rose from 23.48 to 23.70 mV (`signoff sim signoff/shrydo.toml top --corner tt`, with and without --schematic). Most of the wire is in the channel tracks and their risers, and a tighter routing of the VHIGH nets (LA, LB, LC and GTP) would recover the most per femtofarad.

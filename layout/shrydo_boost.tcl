@@ -54,7 +54,7 @@ proc riser {net channel x y} {
 }
 
 # metal4 line between two tracks, or from a plate up to a track
-proc column {net x y1 y2} {
+proc m4_line {x y1 y2} {
     rect m4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
 }
 
@@ -84,33 +84,37 @@ array set family {
 
 array set body {lvn VSS lvp VIN hvn VSS hvp VHIGH nvt VSS}
 
+# gap is the space from the previous device's tap
 # name  generator       family  finger_w  l     nf  gate  drain  source  gap
 set row_mtn {
     IA1P1  pfet_01v8       lvp  4     0.15  1  A1    A1B  VIN  0
     IA1P2  pfet_01v8       lvp  4     0.15  1  RUN   A1B  VIN  1.4
     IDAP   pfet_01v8_hvt   lvp  5     0.15  4  A1B   DA   VIN  1.4
     IDBP   pfet_01v8       lvp  2     0.15  1  A1    DB   VIN  1.4
-    IA2P   pfet_01v8       lvp  0.84  0.5   1  A2    A2B  VIN  1.4
-    IA2FP  pfet_01v8       lvp  0.84  0.15  1  A2    A2F  VIN  1.4
     IA1N1  nfet_01v8       lvn  4     0.15  1  A1    A1B  A1S  2.5
     IA1N2  nfet_01v8       lvn  4     0.15  1  RUN   A1S  VSS  1.4
     IDAN   nfet_01v8       lvn  5     0.15  2  A1B   DA   VSS  1.4
     IDBN   nfet_01v8       lvn  1     0.15  1  A1    DB   VSS  1.4
-    IA2N   nfet_01v8       lvn  0.42  0.5   1  A2    A2B  VSS  1.4
-    IA2FN  nfet_01v8       lvn  0.42  0.15  1  A2    A2F  VSS  1.4
     MA     nfet_g5v0d10v5  hvn  5     0.5   2  BB    GTN  VIN  2.5
     MB     nfet_g5v0d10v5  hvn  1     0.5   1  GTN   BB   VIN  1.4
     HA     nfet_05v0_nvt   nvt  1     0.9   1  RUNB  GTN  VIN  1.4
     HB     nfet_05v0_nvt   nvt  1     0.9   1  RUNB  BB   VIN  1.4
 }
 
+# The A2 inverters sit beside the latch, because A2B, LA and LB set
+# MTP's turn-off delay and their wire doubled it when A2B crossed
+# between the rows.
 set row_mtp {
-    ML1    nfet_g5v0d10v5  hvn  6     0.5   1  A2    LA   VSS  0
-    ML2    nfet_g5v0d10v5  hvn  6     0.5   1  A2B   LB   VSS  1.4
+    IA2FP  pfet_01v8       lvp  0.84  0.15  1  A2    A2F  VIN  0
+    IA2P   pfet_01v8       lvp  0.84  0.5   1  A2    A2B  VIN  1.4
+    IA2FN  nfet_01v8       lvn  0.42  0.15  1  A2    A2F  VSS  2.5
+    IA2N   nfet_01v8       lvn  0.42  0.5   1  A2    A2B  VSS  1.4
+    ML2    nfet_g5v0d10v5  hvn  6     0.5   1  A2B   LB   VSS  2.5
     MD     nfet_g5v0d10v5  hvn  3     0.5   1  A2F   LA   LA   1.4
+    ML1    nfet_g5v0d10v5  hvn  6     0.5   1  A2    LA   VSS  1.4
     MB1N   nfet_g5v0d10v5  hvn  2     0.5   1  LA    LC   VSS  1.4
     MB2N   nfet_g5v0d10v5  hvn  5     0.5   2  LC    GTP  VSS  1.4
-    MP1    pfet_g5v0d10v5  hvp  1     0.5   1  LB    LA   VHIGH 5.2
+    MP1    pfet_g5v0d10v5  hvp  1     0.5   1  LB    LA   VHIGH 4.0
     MP2    pfet_g5v0d10v5  hvp  1     0.5   1  LA    LB   VHIGH 1.4
     MB1P   pfet_g5v0d10v5  hvp  5     0.5   1  LA    LC   VHIGH 1.4
     MB2P   pfet_g5v0d10v5  hvp  6     0.5   4  LC    GTP  VHIGH 1.4
@@ -149,8 +153,8 @@ proc draw_row {devices channel x_start row_y} {
             riser $net $channel $x $row_y
         }
 
-        # gate pads at both ends, joined left of the ring. Short fingers
-        # in a row alternate their pads between the two ends, and a lone
+        # gate pads at both ends, joined left of the ring. Fingers of
+        # L = 0.15 um alternate their pads between the ends, and a lone
         # pad is under the metal1 minimum area.
         set gate_x [expr {$centre - $tap_x - 0.6}]
         set last_x [expr {$centre + $nf * $pitch / 2.0}]
@@ -196,30 +200,34 @@ set cba_l       30
 set cba_x       [expr {22.3 + $cba_w / 2.0 + 0.93}]
 set cba_pitch   [expr {$cba_w + 3.5}]
 
-# device rows, each with its routing channel above
-set row_mtn_y   39.5
-set track_pitch 1.2
+# device rows side by side above the capacitors, each with its routing
+# channel above it
+set row_y       40.5
+set channel_y   [expr {$row_y + 7.0}]
+set track_pitch 1.4
 
-set tracks_mtn {VSS VIN A1 RUN A1B A1S DA DB A2 A2B A2F GTN BB RUNB}
-set tracks_mtp {VSS VHIGH A2 A2B A2F LA LB LC GTP}
+# Nets that set a delay run on the tracks nearest their row. VIN and VSS
+# take the top two tracks of both channels and run across the block.
+set tracks(mtn) {A1B DA GTN BB DB A1S A1 RUN RUNB}
+set tracks(mtp) {A2B LB LA LC A2F GTP A2 VHIGH}
+set shared      {VIN VSS}
 
-set channel_mtn [expr {$row_mtn_y + 5.0}]
-set track(mtn) {}
-set index 0
-foreach net $tracks_mtn {
-    dict set track(mtn) $net [expr {$channel_mtn + $index * $track_pitch}]
-    incr index
+set rails [expr {max([llength $tracks(mtn)], [llength $tracks(mtp)])}]
+foreach channel {mtn mtp} {
+    set track($channel) {}
+    set index 0
+    foreach net $tracks($channel) {
+        dict set track($channel) $net [expr {$channel_y + $index * $track_pitch}]
+        incr index
+    }
+    set index $rails
+    foreach net $shared {
+        dict set track($channel) $net [expr {$channel_y + $index * $track_pitch}]
+        incr index
+    }
 }
-set row_mtp_y [expr {$channel_mtn + $index * $track_pitch + 7.5}]
-set channel_mtp [expr {$row_mtp_y + 7.5}]
-set track(mtp) {}
-set index 0
-foreach net $tracks_mtp {
-    dict set track(mtp) $net [expr {$channel_mtp + $index * $track_pitch}]
-    incr index
-}
 
-# ports at the left edge
+# ports of the MTN channel at the left edge, of the MTP channel at the right
 set edge 0.5
 set ports {VIN VSS VHIGH RUN RUNB A1 A2 GTN GTP}
 
@@ -231,11 +239,13 @@ snap internal
 # ----------------------------------------------------------------------
 
 
-set extent_mtn [draw_row $row_mtn mtn 3.0 $row_mtn_y]
-set extent_mtp [draw_row $row_mtp mtp 3.0 $row_mtp_y]
+set extent_mtn [draw_row $row_mtn mtn 3.0 $row_y]
+set mtn_right [lindex [dict get $extent_mtn HB] 2]
+set extent_mtp [draw_row $row_mtp mtp [expr {$mtn_right + 5.0}] $row_y]
 
-# 1.8 V PMOS in one well on VIN
-group_well $extent_mtn {IA1P1 IA1P2 IDAP IDBP IA2P IA2FP}
+# 1.8 V PMOS in a well on VIN in each row
+group_well $extent_mtn {IA1P1 IA1P2 IDAP IDBP}
+group_well $extent_mtp {IA2FP IA2P}
 
 # PMOS on VHIGH in one well, then a grounded ring outside it. The ring's
 # diffusion is widened first to the 0.6 um thick-oxide width.
@@ -289,7 +299,7 @@ proc plate_tab {net x_tab x_plate} {
     rect m3 [expr {$x_tab - 0.6}] [expr {$cap_y - 1.0}] $x_plate [expr {$cap_y + 1.0}]
     via3 $x_tab $cap_y
     set top [dict get $track(mtn) $net]
-    column $net $x_tab $cap_y $top
+    m4_line $x_tab $cap_y $top
     via3 $x_tab $top
     lappend ::connections(mtn,$net) $x_tab
 }
@@ -299,43 +309,35 @@ plate_tab DA [expr {$cba_x - $plate_x - 1.67}] [expr {$cba_x - $plate_x + 0.03}]
 foreach {net x y} [list BB [expr {$cbb_x - 3.0}] [expr {$cap_y + 5.0}] \
                         GTN $cba_x [expr {$bar_y + 0.4}]] {
     set top [dict get $track(mtn) $net]
-    column $net $x $y $top
+    m4_line $x $y $top
     via3 $x $top
     lappend connections(mtn,$net) $x
-}
-
-# ----------------------------------------------------------------------
-# Nets shared by the two channels
-# ----------------------------------------------------------------------
-
-set x 11.0
-foreach net {VSS A2 A2B A2F} {
-    set low  [dict get $track(mtn) $net]
-    set high [dict get $track(mtp) $net]
-    via3 $x $low
-    via3 $x $high
-    column $net $x $low $high
-    lappend connections(mtn,$net) $x
-    lappend connections(mtp,$net) $x
-    set x [expr {$x + 2.0}]
 }
 
 # ----------------------------------------------------------------------
 # Tracks, ports and net names
 # ----------------------------------------------------------------------
 
-set labelled {}
-set index 1
+set right_edge [expr {$cba_last + $plate_x}]
 foreach channel {mtn mtp} {
     dict for {net y} $track($channel) {
         set xs $connections($channel,$net)
+        if {$net in $shared} {
+            if {$channel == "mtp"} continue
+            lappend xs {*}$connections(mtp,$net)
+        }
         set left  [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
         set right [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        if {$net in $ports} {set left $edge}
-        rect m3 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
-        if {$net in $labelled} continue
-        lappend labelled $net
-        box [grid $left]um [grid [expr {$y - 0.3}]]um [grid [expr {$left + 0.6}]]um [grid [expr {$y + 0.3}]]um
+        set label_x $left
+        if {$net in $ports && $channel == "mtn"} {
+            set left $edge
+            set label_x $edge
+        } elseif {$net in $ports} {
+            set right $right_edge
+            set label_x [expr {$right_edge - 0.6}]
+        }
+        rect m3 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+        box [grid $label_x]um [grid [expr {$y - 0.2}]]um [grid [expr {$label_x + 0.6}]]um [grid [expr {$y + 0.2}]]um
         label $net c m3
         if {$net in $ports} {
             port make [expr {[lsearch $ports $net] + 1}]
