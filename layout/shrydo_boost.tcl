@@ -212,7 +212,7 @@ set tracks(mtn) {A1B DA GTN BB DB A1S A1 RUN RUNB}
 set tracks(mtp) {A2B LB LA LC A2F GTP A2 VHIGH}
 set shared      {VIN VSS}
 
-set rails [expr {max([llength $tracks(mtn)], [llength $tracks(mtp)])}]
+set first_shared [expr {max([llength $tracks(mtn)], [llength $tracks(mtp)])}]
 foreach channel {mtn mtp} {
     set track($channel) {}
     set index 0
@@ -220,7 +220,7 @@ foreach channel {mtn mtp} {
         dict set track($channel) $net [expr {$channel_y + $index * $track_pitch}]
         incr index
     }
-    set index $rails
+    set index $first_shared
     foreach net $shared {
         dict set track($channel) $net [expr {$channel_y + $index * $track_pitch}]
         incr index
@@ -237,7 +237,6 @@ snap internal
 # ----------------------------------------------------------------------
 # Device rows
 # ----------------------------------------------------------------------
-
 
 set extent_mtn [draw_row $row_mtn mtn 3.0 $row_y]
 set mtn_right [lindex [dict get $extent_mtn HB] 2]
@@ -349,8 +348,6 @@ foreach channel {mtn mtp} {
 # Output
 # ----------------------------------------------------------------------
 
-select top cell
-puts "shrydo_boost bounding box [box size]"
 file mkdir build/gds
 gds write build/gds/shrydo_boost.gds
 quit -noprompt
