@@ -28,7 +28,7 @@ The blocks and their main signals are shown below. Every analog block is a SPICE
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit and the worst figure over the corners it is judged at. Every figure comes from the schematic, in one whole `signoff run signoff/shrydo.toml` made before any layout was drawn, made by `.ci/run` in a fresh clone with an empty HOME on the first cut. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 125 C, high passives) and ff_hot (1.95 V, 125 C, low passives); mismatch runs are 10 fixed seeds at tt.
+The table below gives every row of the specification with its limit and the worst figure over the corners it is judged at. Every figure comes from the schematic, in one whole `signoff run signoff/shrydo.toml` made by `.ci/run` in a fresh clone with an empty HOME on the first cut, before any layout was drawn. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 125 C, high passives) and ff_hot (1.95 V, 125 C, low passives); mismatch runs are 10 fixed seeds at tt.
 
 | row | limit | measured | corner | source | bench |
 |-----|-------|----------|--------|--------|-------|
@@ -78,9 +78,9 @@ The booster is now drawn (layout/shrydo_boost.tcl, 120.7 x 59.4 um), and the who
 | reenable_ready_us | 25.59 | 25.59 | 25.60 |
 | reenable_error_pct | 0.28 | 0.31 | 1.28 |
 
-The efficiency lost at tt is the charging of the booster's wire (design notes, section 5.5). The two runs with the extracted booster took 441 s (tt) and 469 s (ff_hot) of CPU time, measured with time.
+The efficiency lost at tt is the charging of the booster's wire (design notes, section 5.5).
 
-Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. The whole CI run took 518 s of wall time on 8 cores and 3,525 s of CPU time (`.ci/run` in a fresh clone, measured with time). One top run at tt takes about 240 s of CPU time (`signoff sim signoff/shrydo.toml top --corner tt`, measured with time).
+Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. The whole CI run took 518 s of wall time on 8 cores and 3,525 s of CPU time (`.ci/run` in a fresh clone, measured with time). One top run (`signoff sim signoff/shrydo.toml top`, measured with time) took 374 s of CPU time at tt with every block on its schematic, and 441 s at tt and 469 s at ff_hot with the extracted booster.
 
 ## 3 Use
 
