@@ -125,9 +125,9 @@ With the VCO stopped during reset, as in the clock bench, the logic never left i
 
 5.1 Drawing
 -----------
-The booster is drawn by layout/shrydo_boost.tcl, which places every device of cells/shrydo_boost.spice from the kit's Magic generators and wires it by rule, and `make layout` writes build/gds/shrydo_boost.gds. CBB and the three CBA units lie along the bottom, with CBA's top plates joined on metal4 into a GTN bar. The MTN channel's devices form the left row above them and the MTP channel's devices the right row. Every device has the generator's own tap ring, p+ on VSS around each NMOS and native, n+ around each PMOS. The 1.8 V PMOS of each row share a well on VIN, and MP1, MP2, MB1P and MB2P share one well on VHIGH inside a grounded p+ ring. Every source, drain, gate and ring tap rises on metal2 to its net's metal3 track in the channel above its row, and the capacitor plates reach their tracks on metal4. VIN and VSS take the top two tracks and run across the block. The MTN channel's ports end at the left edge and the MTP channel's at the right edge.
+The booster is drawn by layout/shrydo_boost.tcl, which places every device of cells/shrydo_boost.spice from the kit's Magic generators and wires it by rule, and ``make layout`` writes build/gds/shrydo_boost.gds. CBB and the three CBA units lie along the bottom, with CBA's top plates joined on metal4 into a GTN bar. The MTN channel's devices form the left row above them and the MTP channel's devices the right row. Every device has the generator's own tap ring, p+ on VSS around each NMOS and native, n+ around each PMOS. The 1.8 V PMOS of each row share a well on VIN, and MP1, MP2, MB1P and MB2P share one well on VHIGH inside a grounded p+ ring. Every source, drain, gate and ring tap rises on metal2 to its net's metal3 track in the channel above its row, and the capacitor plates reach their tracks on metal4. VIN and VSS take the top two tracks and run across the block. The MTN channel's ports end at the left edge and the MTP channel's at the right edge.
 
-The block is 120.7 x 59.4 um (7,167 um2), figure shrydo_boost.area_um2 of `signoff run signoff/shrydo_boost.toml`, which passes DRC and LVS with 27 devices and 9 ports matched.
+The block is 120.7 x 59.4 um (7,167 um2), figure shrydo_boost.area_um2 of ``signoff run signoff/shrydo_boost.toml``, which passes DRC and LVS with 27 devices and 9 ports matched.
 
 The table below compares the wiring capacitance of the extracted layout (pex netlist of the same run, parasitics "c") with the estimates that the schematic carried until the layout was drawn. GTN's coupling to DA lies in parallel with CBA and adds 4.6 % to it.
 
@@ -148,7 +148,7 @@ The strap estimates of 60 fF on GTN and GTP in the core's schematic stay there u
 
 5.2 Booster rows
 ----------------
-The booster's own bench (benches/boost_drive.sp) drives A1 and A2 through 1.5 kohm with 0.5 ns edges at 10 MHz and 5 ns of dead time, holds VHIGH at 1.9 x VIN through 10 ohm, and loads GTN and GTP with MTN, MTP and 60 fF each. The table below gives its figures on the extracted layout and on the schematic (`signoff sim signoff/shrydo_boost.toml boost_drive`, with and without --schematic).
+The booster's own bench (benches/boost_drive.sp) drives A1 and A2 through 1.5 kohm with 0.5 ns edges at 10 MHz and 5 ns of dead time, holds VHIGH at 1.9 x VIN through 10 ohm, and loads GTN and GTP with MTN, MTP and 60 fF each. The table below gives its figures on the extracted layout and on the schematic (``signoff sim signoff/shrydo_boost.toml boost_drive``, with and without --schematic).
 
 =========  =========================  =========================  ===========================
 corner     gtn_ratio, extracted       gtn_ratio, schematic       gtp_swing_ratio, extracted
@@ -170,4 +170,4 @@ In the first placement the A2 inverters sat in the MTN row, and A2B crossed to t
 
 5.5 Supply current of the wire
 ------------------------------
-In the booster's bench at tt the extracted layout draws 11.5 uA from VIN and 16.5 uA from VHIGH, against 8.7 and 13.5 uA for the schematic without wire loads. With every wiring capacitor removed from the extracted netlist the currents return to 8.8 and 13.9 uA, so the difference is the charging of the wire. Because VHIGH's charge comes from VOUT, it counts twice at VIN, and the booster's wire costs about 8 uA at VIN in all. In the top bench at tt the analog efficiency fell from 74.82 % with the booster's schematic to 73.11 % with its extracted layout, VOUT from 1.9094 to 1.9078 x VIN, and ripple rose from 23.48 to 23.70 mV (`signoff sim signoff/shrydo.toml top --corner tt`, with and without --schematic). Most of the wire is in the channel tracks and their risers, and a tighter routing of the VHIGH nets (LA, LB, LC and GTP) would recover the most per femtofarad.
+In the booster's bench at tt the extracted layout draws 11.5 uA from VIN and 16.5 uA from VHIGH, against 8.7 and 13.5 uA for the schematic without wire loads. With every wiring capacitor removed from the extracted netlist the currents return to 8.8 and 13.9 uA, so the difference is the charging of the wire. Because VHIGH's charge comes from VOUT, it counts twice at VIN, and the booster's wire costs about 8 uA at VIN in all. In the top bench at tt the analog efficiency fell from 74.82 % with the booster's schematic to 73.11 % with its extracted layout, VOUT from 1.9094 to 1.9078 x VIN, and ripple rose from 23.48 to 23.70 mV (``signoff sim signoff/shrydo.toml top --corner tt``, with and without --schematic). Most of the wire is in the channel tracks and their risers, and a tighter routing of the VHIGH nets (LA, LB, LC and GTP) would recover the most per femtofarad.
