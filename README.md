@@ -80,6 +80,8 @@ The booster is now drawn (layout/shrydo_boost.tcl, 120.7 x 59.4 um), and the who
 
 The efficiency lost at tt is the charging of the booster's wire (design notes, section 5.5).
 
+A whole `signoff run signoff/shrydo.toml -j 2` with the extracted booster ended in SIGNOFF FAIL after 56.5 minutes of wall time and 6,690 s of CPU time. Every row that it measured was met except below_vss_powerup, whose figure was 0.432 V at tt, 0.423 V at ss_hot and 0.411 V at ff_hot against 0.4 V, and which is not in signoff/pending. The node is the core's BOT on the supply ramp, and the same run at tt with the booster's schematic gives 0.458 V. The booster's own nodes stay within 0.135 V of VSS there. The other failures are the rows already in signoff/pending.
+
 Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. The whole CI run took 518 s of wall time on 8 cores and 3,525 s of CPU time (`.ci/run` in a fresh clone, measured with time). One top run (`signoff sim signoff/shrydo.toml top`, measured with time) took 374 s of CPU time at tt with every block on its schematic, and 441 s at tt and 469 s at ff_hot with the extracted booster.
 
 ## 3 Use
