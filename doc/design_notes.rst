@@ -129,7 +129,7 @@ The booster is drawn by layout/shrydo_boost.tcl, which places every device of ce
 
 The block is 120.7 x 59.4 um (7,167 um2), figure shrydo_boost.area_um2 of ``signoff run signoff/shrydo_boost.toml``, which passes DRC and LVS with 27 devices and 9 ports matched.
 
-The table below compares the wiring capacitance of the extracted layout (pex netlist of the same run, parasitics "c") with the estimates that the schematic carried until the layout was drawn. GTN's coupling to DA lies in parallel with CBA and adds 4.6 % to it.
+The table below compares the wiring capacitance of the extracted layout (pex netlist of the same run, parasitics "c") with the estimates that the schematic carried until the layout was drawn. GTN's coupling to DA is Magic's metal4-to-metal3 capacitance over the area of each CBA unit (79 fF for one generator unit extracted alone), which lies in parallel with the kit's model of CBA and adds 4.6 % to it. It is most likely counted twice, since capm screens the metal4 plate from metal3. Without it gtn_ratio at ff_hot falls from 1.9073 to 1.9032.
 
 ======  ============================  =========  ======================================
 net     schematic estimate            extracted  largest parts
@@ -158,7 +158,7 @@ ss_cold    1.9321                     1.9336                     1.0000
 ff_hot     1.9073                     1.9078                     1.0000
 =========  =========================  =========================  ===========================
 
-The worst GTN level, 1.907 x VIN at ff_hot, leaves 0.157 x VIN above the 1.75 x VIN row, and GTN returns to within 0.3 mV of VIN in phase 2 at every corner. At the crossings (ss at 1.95 V and -40 C, ff at 1.6 V and 125 C, tt at -40 and 125 C, ss at 1.6 V and -40 C with low passives, ff at 1.95 V and 125 C with high passives) gtn_ratio stays between 1.907 and 1.932 and gtp_swing_ratio at 1.0000, run once outside CI with --at and a copy of the configuration with the passives exchanged.
+The worst GTN level, 1.907 x VIN at ff_hot, leaves 0.157 x VIN above the 1.75 x VIN row (0.153 x VIN without the GTN to DA coupling of section 5.1), and GTN returns to within 0.3 mV of VIN in phase 2 at every corner. At the crossings (ss at 1.95 V and -40 C, ff at 1.6 V and 125 C, tt at -40 and 125 C, ss at 1.6 V and -40 C with low passives, ff at 1.95 V and 125 C with high passives) gtn_ratio stays between 1.907 and 1.932 and gtp_swing_ratio at 1.0000, run once outside CI with --at and a copy of the configuration with the passives exchanged.
 
 5.3 Metal1 minimum area of lone gate pads
 -----------------------------------------
