@@ -52,7 +52,7 @@ $(BUILD)/gds/%.gds: layout/%.tcl
 	$(MAGIC) $< < /dev/null > $(BUILD)/gds/$*.log 2>&1
 	@test -s $@ || { tail -20 $(BUILD)/gds/$*.log; echo "layout: $@ was not written" >&2; exit 1; }
 
-layout-image: doc/shrydo_core_layout.png
+layout-image: doc/shrydo_core_layout.png doc/shrydo_boost_layout.png
 
 doc/%_layout.png: $(BUILD)/gds/%.gds doc/layout_image.py
 	$(KLAYOUT_PYTHON) doc/layout_image.py $< $@

@@ -149,7 +149,8 @@ The synchroniser sampled REFCLK's level with the VCO clock, so a high time short
 After READY a count outside 47 to 49 stepped the code. One count is 2.1 % and a code step up to 2.9 %, so the tracked clock could rest 4.7 % from 10 MHz. Tracking now sums four windows and steps outside 188 to 196, which holds a step of up to 3.7 % without hunting even where the sum reads one count off at each end, and a single window outside 45 to 51 steps at once so that a large supply move is followed window by window. A band of 190 to 194 made the logic bench's 3.7 % and 4.2 % DAC-step cases reverse direction every decision.
 
 5 Core layout
-=============
+======
+
 
 The core is drawn by layout/shrydo_core.tcl from the kit's Magic generators, and ``make layout`` writes build/gds/shrydo_core.gds. A switch column on the left holds MTP, MTN, MBS, MBP and MBN from top to bottom. Each is a multi-finger device of the schematic's W, L and nf inside the generator's own guard ring, which is its body tie. MTP's n+ ring ties its well to VHIGH, and grounded p+ rings enclose MTP and the pair MBP and MBS. CFLY is 84 units of cap_mim_m3_1 (30 x 30 um) in 7 columns by 12 rows beside the switches, and COUT is 444 units in 37 columns by 12 rows, which tiles exactly. The bottom plates of each array form one metal3 sheet, and the top plates are joined by a metal4 strap over each column, running into an 8 um TOP bus and a 20 um VOUT bus of metal4 and metal5 above the arrays. VIN and VSS run on 6 um metal3 trunks along the left edge, the VSS return below the arrays is 20 um of metal3 to metal5, and nothing runs under CFLY. The layout is shown in doc/shrydo_core_layout.png (``make layout-image``).
 
@@ -230,3 +231,55 @@ The kit's 5 V substrate ring around MTP left its thick-oxide marker narrower tha
 --------------------------------
 
 The rows are judged on a capacitance-only extraction, which leaves out the resistance of the straps. With a 10 um VOUT bus and VSS return, a run of the whole circuit at ff_hot with the core extracted with resistance gave 41.0 mV of ripple against 26.7 mV without it, over the 40 mV limit. The transfer current of about 11 mA crosses the VOUT bus between MTP and COUT and the VSS return between COUT and the VSS pin, and the VOUT pin sits at MTP's end of the bus, so the pin sees the drop across both. Both straps were widened to 20 um and the VSS return stitched every 10 um. The same run then gave 32.9 mV with resistance and 26.4 mV without, and the core bench alone at ff_hot gave 23.8 mV with resistance against 27.9 mV before the change and 20.2 mV without resistance. Resistance raises the core's output resistance at ff_hot from 763.0 to 769.0 ohm. The runs with resistance used a copy of the configuration with parasitics "rc" (``signoff sim ... top --corner ff_hot``, 24 minutes of CPU time), which CI does not run.
+=======
+6 Booster layout
+================
+
+6.1 Drawing
+-----------
+The booster is drawn by layout/shrydo_boost.tcl, which places every device of cells/shrydo_boost.spice from the kit's Magic generators and wires it by rule, and ``make layout`` writes build/gds/shrydo_boost.gds. CBB and the three CBA units lie along the bottom, with CBA's top plates joined on metal4 into a GTN bar. The MTN channel's devices form the left row above them and the MTP channel's devices the right row. Every device has the generator's own tap ring, p+ on VSS around each NMOS and native, n+ around each PMOS. The 1.8 V PMOS of each row share a well on VIN, and MP1, MP2, MB1P and MB2P share one well on VHIGH inside a grounded p+ ring. Every source, drain, gate and ring tap rises on metal2 to its net's metal3 track in the channel above its row, and the capacitor plates reach their tracks on metal4. VIN and VSS take the top two tracks and run across the block. The MTN channel's ports end at the left edge and the MTP channel's at the right edge.
+
+The block is 120.7 x 59.4 um (7,167 um2), figure shrydo_boost.area_um2 of ``signoff run signoff/shrydo_boost.toml``, which passes DRC and LVS with 27 devices and 9 ports matched.
+
+The table below compares the wiring capacitance of the extracted layout (pex netlist of the same run, parasitics "c") with the estimates that the schematic carried until the layout was drawn. GTN's coupling to DA is Magic's metal4-to-metal3 capacitance over the area of each CBA unit (79 fF for one generator unit extracted alone), which lies in parallel with the kit's model of CBA and adds 4.6 % to it. It is most likely counted twice, since capm screens the metal4 plate from metal3. Without it gtn_ratio at ff_hot falls from 1.9073 to 1.9032.
+
+======  ============================  =========  ======================================
+net     schematic estimate            extracted  largest parts
+======  ============================  =========  ======================================
+GTN     none in the booster           269.0 fF   246.7 fF to DA, 13.5 fF to VSS
+BB      none                          30.8 fF    15.6 fF to DB, 7.7 fF to VSS
+GTP     none in the booster           15.5 fF    6.7 fF to VHIGH, 4.7 fF to VSS
+DA      30 fF                         311.1 fF   246.7 fF to GTN, 54.4 fF to VSS
+LA      5 fF                          17.5 fF    7.2 fF to VSS, 5.6 fF to VHIGH
+LB      5 fF                          9.9 fF     4.4 fF to VSS, 2.7 fF to VHIGH
+LC      10 fF                         16.8 fF    6.5 fF to VHIGH, 6.4 fF to VSS
+A2B     none                          6.4 fF     4.3 fF to VSS
+======  ============================  =========  ======================================
+
+The booster's bench loads each gate with 60 fF, the strap estimate that the core's schematic carried before the core was drawn.
+
+6.2 Booster rows
+----------------
+The booster's own bench (benches/boost_drive.sp) drives A1 and A2 through 1.5 kohm with 0.5 ns edges at 10 MHz and 5 ns of dead time, holds VHIGH at 1.9 x VIN through 10 ohm, and loads GTN and GTP with MTN, MTP and 60 fF each. The table below gives its figures on the extracted layout and on the schematic (``signoff sim signoff/shrydo_boost.toml boost_drive``, with and without --schematic).
+
+=========  =========================  =========================  ===========================
+corner     gtn_ratio, extracted       gtn_ratio, schematic       gtp_swing_ratio, extracted
+=========  =========================  =========================  ===========================
+tt         1.9210                     1.9221                     1.0000
+ss_cold    1.9321                     1.9336                     1.0000
+ff_hot     1.9073                     1.9078                     1.0000
+=========  =========================  =========================  ===========================
+
+The worst GTN level, 1.907 x VIN at ff_hot, leaves 0.157 x VIN above the 1.75 x VIN row (0.153 x VIN without the GTN to DA coupling of section 6.1), and GTN returns to within 0.3 mV of VIN in phase 2 at every corner. At the crossings (ss at 1.95 V and -40 C, ff at 1.6 V and 125 C, tt at -40 and 125 C, ss at 1.6 V and -40 C with low passives, ff at 1.95 V and 125 C with high passives) gtn_ratio stays between 1.907 and 1.932 and gtp_swing_ratio at 1.0000, run once outside CI with --at and a copy of the configuration with the passives exchanged.
+
+6.3 Metal1 minimum area of lone gate pads
+-----------------------------------------
+The first script joined only the gate pads at the top of each device. The bottom pad of every single-finger device then stood alone at 0.067 um2, and Magic's full rules reported 24 met1.6 errors against the 0.083 um2 minimum. The pads are now joined at both ends by metal1 bars, which also serve the alternating pads of the multi-finger L = 0.15 um devices.
+
+6.4 MTP turn-off delayed by the A2B wire
+----------------------------------------
+In the first placement the A2 inverters sat in the MTN row, and A2B crossed to the latch on metal4. Extraction gave A2B 17.6 fF and LA 20.6 fF, and the time from A2 falling to GTP reaching VHIGH - 1 V grew from 1.40, 1.89 and 1.28 ns on the schematic to 2.65, 3.99 and 2.26 ns at tt, ss_cold and ff_hot (boost_drive run decks with two added measures). At ss_cold that left 1.5 ns before GTN reached 1.5 x VIN. Removing the wire capacitance of each net in turn showed A2B as the largest share (0.66 ns at tt), then LA (0.41 ns). The A2 inverters now sit beside ML2 with their own VIN well, and the nets that set the delay take the tracks nearest their row. A2B fell to 6.4 fF and the delay to 2.17, 3.04 and 1.94 ns, which leaves 2.5 ns before GTN rises at ss_cold. The rest of the difference from the schematic is the wire that remains, worth 0.23, 0.34, 0.17 and 0.11 ns at tt when that of A2B, LA, LB or LC is removed in turn.
+
+6.5 Supply current of the wire
+------------------------------
+In the booster's bench at tt the extracted layout draws 11.5 uA from VIN and 16.5 uA from VHIGH, against 8.7 and 13.5 uA for the schematic without wire loads. With every wiring capacitor removed from the extracted netlist the currents return to 8.8 and 13.9 uA, so the difference is the charging of the wire. Because VHIGH's charge comes from VOUT, it counts twice at VIN, and the booster's wire costs about 8 uA at VIN in all. In the top bench at tt the analog efficiency fell from 74.82 % with the booster's schematic to 73.11 % with its extracted layout, VOUT from 1.9094 to 1.9078 x VIN, and ripple rose from 23.48 to 23.70 mV (``signoff sim signoff/shrydo.toml top --corner tt``, with and without --schematic). Most of the wire is in the channel tracks and their risers, and a tighter routing of the VHIGH nets (LA, LB, LC and GTP) would recover the most per femtofarad.
