@@ -7,7 +7,7 @@ Shrydo clock: VCO and calibration logic, phase generator as load
 .include ../cells/shrydo_phase.spice
 .include ../cells/shrydo_logic.spice
 
-.param ten=0.5u tstop=30u
+.param ten=0.5u tstop=31u
 
 VSUP vsup 0 {vdd}
 RSUP vsup vin 1
@@ -32,16 +32,16 @@ let vmid = v(lev)[0]/2
 * code 16 during the first window
 meas tran ten when v(en)=$&vmid rise=1
 let ta = ten + 1u
-meas tran tu1 when v(clk)=$&vmid rise=1 td=$&ta
-meas tran tu2 when v(clk)=$&vmid rise=21 td=$&ta
+meas tran tu1 when v(clk)=$&vmid rise=2 td=$&ta
+meas tran tu2 when v(clk)=$&vmid rise=22 td=$&ta
 let f_uncal = 20/(tu2 - tu1)
 let uncal_error_pct = abs(f_uncal/10e6 - 1)*100
 
 * calibrated code, 1 us after READY
 meas tran tready when v(ready)=$&vmid rise=1
 let tb = tready + 1u
-meas tran tc1 when v(clk)=$&vmid rise=1 td=$&tb
-meas tran tc2 when v(clk)=$&vmid rise=21 td=$&tb
+meas tran tc1 when v(clk)=$&vmid rise=2 td=$&tb
+meas tran tc2 when v(clk)=$&vmid rise=22 td=$&tb
 let f_cal = 20/(tc2 - tc1)
 let cal_error_pct = abs(f_cal/10e6 - 1)*100
 let f_uncal_mhz = f_uncal/1e6

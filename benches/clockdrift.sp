@@ -32,8 +32,8 @@ run
 * READY must come before VIN moves
 meas tran tready when v(ready)=0.8 rise=1
 let early = 27.5e-6 - tready
-meas tran tc1 when v(clk)=0.975 rise=1 td=44e-6
-meas tran tc2 when v(clk)=0.975 rise=21 td=44e-6
+meas tran tc1 when v(clk)=0.975 rise=2 td=44e-6
+meas tran tc2 when v(clk)=0.975 rise=22 td=44e-6
 let f_cal_mhz = 20/(tc2 - tc1)/1e6
 let cal_error_pct = abs(f_cal_mhz/10 - 1)*100
 let ready_margin_us = early*1e6

@@ -45,8 +45,8 @@ let start_us = tlast*1e6
 
 * calibrated clock
 let tb = tready + 1u
-meas tran tc1 when v(xdut.clk)=$&vmid rise=1 td=$&tb
-meas tran tc2 when v(xdut.clk)=$&vmid rise=21 td=$&tb
+meas tran tc1 when v(xdut.clk)=$&vmid rise=2 td=$&tb
+meas tran tc2 when v(xdut.clk)=$&vmid rise=22 td=$&tb
 let f_cal_mhz = 20/(tc2 - tc1)/1e6
 let cal_error_pct = abs(f_cal_mhz/10 - 1)*100
 
