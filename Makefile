@@ -8,7 +8,7 @@ BUILD    := build
 
 RTL      := rtl/shrydo_cal.sv
 
-.PHONY: rtl logic reset sim test check
+.PHONY: rtl logic reset sim test check crossings
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -49,3 +49,7 @@ check: rtl test
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
+
+# VCO over the locked corners and the crossings, outside CI
+crossings:
+	signoff sim crossings/vco.toml trim step settle mode --out build/signoff/crossings

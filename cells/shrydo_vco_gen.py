@@ -6,8 +6,13 @@
 import pathlib
 
 # kick capacitor sides (um) and ring mirror unit sizes
-KG, KP, KN = "14.5", "9", "5"
+KG, KP, KN = "14.5", "11.5", "6"
 MPW, MPL, MNW, MNL = 1.0, 2.0, 1.0, 2.0
+
+# DAC base units, units per starver reference, reference resistor lengths (um)
+BASE = 37
+REFUNITS = 4
+RLA, RLB = 1470, 960
 
 def line(inst, nodes, model, geo, note):
     cols = "".join(f"{n:<9}" for n in (nodes + ["", "", "", ""])[:4])
@@ -41,16 +46,22 @@ out.append(fet("xenbufp", "en_buf", "en_bar", "VIN", "VIN", P, 4, 0.3, "1 pF of 
 out.append(fet("xenbufn", "en_buf", "en_bar", "VSS", "VSS", N, 2, 0.3, "1 pF of kick in 3 ns"))
 
 title("Reference and gate line")
-out.append("* The 1.2 uA branch sets the unit current, (VIN - Vgs) / R / 45.")
+out.append("* Two branches into the diode set the unit current, 2.3 uA / 45 at tt. Branch A")
+out.append("* holds VIN - Vgs across its resistor. Branch B also drops a long PMOS Vgs, so")
+out.append("* it carries little at ss and cold and most at ff and hot, where the lower")
+out.append("* thresholds lengthen the starved edges and the ring needs more current for")
+out.append("* the same frequency.")
 out.append(fet("xresswitch", "res_top", "en_bar", "VIN", "VIN", P, 1, 0.3, "Ron far below R"))
-out.append(line("xres", ["res_top", "gate", "VSS"], "sky130_fd_pr__res_high_po_0p35", "l=1160", "1.2 MOhm, 1.2 uA at tt"))
+out.append(line("xresa", ["res_top", "gate", "VSS"], "sky130_fd_pr__res_high_po_0p69", f"l={RLA}", "0.69 MOhm, wide for less CD spread"))
+out.append(fet("xrefp", "ref_b", "ref_b", "res_top", "VIN", P, 0.5, 4, "long, high Vt, sets B's turn-on"))
+out.append(line("xresb", ["ref_b", "gate", "VSS"], "sky130_fd_pr__res_high_po_0p69", f"l={RLB}", "0.45 MOhm, weight of B"))
 out.append(fet("xdiode", "gate", "gate", "VSS", "VSS", N, 320, 0.5, "ratio 45 to a unit, flat over corners"))
 out.append(fet("xgateoff", "gate", "en_bar", "VSS", "VSS", N, 0.42, 0.3, "static, low leakage"))
 out.append("")
 out.append("* The gate line holds about 5 pF, and the diode alone settles it with a time")
-out.append("* constant near 0.2 us. Charge from en_buf lifts it close to its final level")
+out.append("* constant near 0.1 us. Charge from en_buf lifts it close to its final level")
 out.append("* at EN rise, and two small kicks do the same for pgate and ngate, so the ring")
-out.append("* starts within 20 ns. The frequency is within 1 % about 1.7 us after EN.")
+out.append("* starts within 20 ns. The frequency is within 1 % about 1.2 us after EN.")
 out.append(cap("xkick1", "en_buf", "gate", float(KG), "balances landing over corners"))
 out.append(cap("xkick2", "en_buf", "gate", float(KG), "balances landing over corners"))
 out.append(cap("xkickp", "en_bar", "pgate", float(KP), "pulls pgate below its level"))
@@ -59,16 +70,18 @@ out.append(line("cwgate", ["gate", "VSS", "30f"], "", "", "wire load estimate"))
 
 title("Bias DAC")
 out.append("* Every unit is its own instance, so each gets its own mismatch draw.")
-out.append("* Units sit in weak inversion at 27 nA, 2.2 % sigma each, which gives 0.37 LSB")
-out.append("* at 3 sigma on the MSB step.")
+out.append("* Units sit in weak inversion at 51 nA, 2.2 % sigma each, which gives 0.37 LSB")
+out.append("* at 3 sigma on the MSB step. The base of 37 units keeps the step from code 0")
+out.append("* to 1 under 3 %, because the ring's frequency rises slightly faster than its")
+out.append("* current.")
 out.append("")
 out.append("* The DAC sum is opened while disabled, so the unit drains sit at VSS. At EN")
 out.append("* rise they share charge with pgate and pull it down at once, before the")
 out.append("* gate line has settled, and the ring starts within a few stage delays.")
 out.append(fet("xdacswitch", "pgate", "EN", "dac", "VSS", N, 1, 0.15, "drop under 10 mV at code 31"))
 out.append("")
-out.append("* base, 34 units")
-for i in range(34):
+out.append(f"* base, {BASE} units")
+for i in range(BASE):
     out.append(fet(f"xbase{i+1:02d}", "dac", "gate", "VSS", "VSS", N, 8, 2, "unit"))
 for k in range(5):
     out.append("")
@@ -85,12 +98,17 @@ out.append("* pgate level and a code step couples almost no charge into the gate
 out.append(fet("xdumpdiode", "dump", "dump", "VIN", "VIN", P, MPW, MPL, "mirror unit, density near pgate"))
 
 title("Starving mirrors")
-out.append("* Two diode halves feed one starver each side, so the ring runs at half")
-out.append("* the DAC current. All mirror devices share one size.")
-out.append(fet("xpdiode1", "pgate", "pgate", "VIN", "VIN", P, MPW, MPL, "mirror unit"))
-out.append(fet("xpdiode2", "pgate", "pgate", "VIN", "VIN", P, MPW, MPL, "mirror unit"))
-out.append(fet("xnfeed", "ngate", "pgate", "VIN", "VIN", P, MPW, MPL, "mirror unit"))
-out.append(fet("xndiode", "ngate", "ngate", "VSS", "VSS", N, MNW, MNL, "mirror unit"))
+out.append("* Each starver copies one of four diode units, so the ring runs at a quarter")
+out.append("* of the DAC current. An error of pgate or ngate moves every stage at once,")
+out.append("* where a starver's own error is averaged over the ten edges of a period, so")
+out.append("* both references are built from four units. All mirror devices share one")
+out.append("* size, which keeps the ring clear of the three-edge mode.")
+for i in range(REFUNITS):
+    out.append(fet(f"xpdiode{i+1}", "pgate", "pgate", "VIN", "VIN", P, MPW, MPL, "mirror unit"))
+for i in range(REFUNITS):
+    out.append(fet(f"xnfeed{i+1}", "ngate", "pgate", "VIN", "VIN", P, MPW, MPL, "mirror unit"))
+for i in range(REFUNITS):
+    out.append(fet(f"xndiode{i+1}", "ngate", "ngate", "VSS", "VSS", N, MNW, MNL, "mirror unit"))
 out.append(line("cwpgate", ["pgate", "VSS", "10f"], "", "", "wire load estimate"))
 out.append(line("cwngate", ["ngate", "VSS", "10f"], "", "", "wire load estimate"))
 
@@ -119,7 +137,7 @@ for s in range(5):
 title("Output buffer")
 out.append("* The first stage sees the slow ring edge, so its NMOS is long to limit")
 out.append("* crowbar current. Its sizes also set the duty cycle near 50 %.")
-out.append(fet("xbuf1p", "buf1", "ring5", "VIN", "VIN", P, 0.6, 0.15, "trip point for duty"))
+out.append(fet("xbuf1p", "buf1", "ring5", "VIN", "VIN", P, 0.58, 0.15, "trip point for duty"))
 out.append(fet("xbuf1n", "buf1", "ring5", "VSS", "VSS", N, 0.42, 0.5, "long, limits crowbar"))
 out.append(fet("xbuf2p", "buf2", "buf1", "VIN", "VIN", P, 0.42, 0.15, "minimum"))
 out.append(fet("xbuf2n", "buf2", "buf1", "VSS", "VSS", N, 0.42, 0.15, "minimum"))

@@ -59,7 +59,7 @@ A 2:4 width ratio between the two sides moved the switching points to +62 and -3
 3 VCO
 =====
 
-The failures below were met while the VCO was sized on its code bench (benches/blocks/vco_code.sp), except the last, which showed in the clock bench.
+The failures in 3.1 to 3.8 were met while the VCO was sized on its code bench (benches/blocks/vco_code.sp), and 3.9 showed in the clock bench. Those from 3.10 on were met while the trim range was widened, on the trim and step benches and the start-up bench benches/blocks/vco_settle.sp, run through crossings/vco.toml over the locked corners and the crossings.
 
 3.1 Mirror ratio moved over corners
 -----------------------------------
@@ -87,7 +87,7 @@ The static logic paths leaked about 1 uA at ff_hot with EN low. They use L = 0.3
 
 3.7 Ring locked in a three-edge mode
 ------------------------------------
-With larger mirror units (W = 2, L = 4 um) the starver drain nodes added a pole, and the ring could lock at about 88 MHz with three edges travelling. The units were kept at W = 1, L = 2 um, and from a forced three-edge state the ring now falls back to the normal mode at all four corners.
+With larger mirror units (W = 2, L = 4 um) the starver drain nodes added a pole, and the ring could lock at about 88 MHz with three edges travelling. The units were kept at W = 1, L = 2 um, and from a forced three-edge state the ring now falls back to the normal mode at all four corners. The check is benches/blocks/vco_mode.sp, which `make crossings` also runs at the crossings.
 
 3.8 Code steps disturbed the gate line
 --------------------------------------
@@ -95,7 +95,109 @@ The drains of switched-off bits floated and coupled charge into the shared gate 
 
 3.9 MSB decided before the VCO settled
 --------------------------------------
-Even with the kicks the VCO needs 0.9 to 1.6 us after EN to come within 1 % of its final frequency, and the first window then counted up to 4.3 counts low at ss_cold and 4.8 high at ss_hot, enough to decide the MSB wrongly. The logic now opens the first window on the fourth reference edge after the reset is released, which adds 1.2 us to start-up. In the last whole sign-off run the clock bench settled on code 14 at tt, 11 at ss_cold, 19 at ss_hot and 16 at ff_hot, with a worst error of 2.01 % at tt, and READY rose at most 26.3 us after EN (top bench, ss_cold).
+Even with the kicks the VCO needs 0.9 to 1.6 us after EN to come within 1 % of its final frequency, and the first window then counted up to 4.3 counts low at ss_cold and 4.8 high at ss_hot, enough to decide the MSB wrongly. The logic now opens the first window on the fourth reference edge after the reset is released, which adds 1.2 us to start-up. In the last whole sign-off run, before the changes of 3.10 to 3.16, the clock bench settled on code 14 at tt, 11 at ss_cold, 19 at ss_hot and 16 at ff_hot, with a worst error of 2.01 % at tt, and READY rose at most 26.3 us after EN (top bench, ss_cold).
+
+3.10 Trim range exhausted when passives and transistors skew apart
+-------------------------------------------------------------------
+At ff, 1.95 V and 125 C with high passives the clock was 7.53 MHz at code 16 and 10.02 MHz at code 31. At a fixed reference current the ring ran about half as fast there as at ss, 1.6 V and -40 C (4.3 against 8.4 MHz per uA at code 0), because a starved edge travels from its rail to beyond the next stage's opposite threshold, and lower thresholds and a higher VIN lengthen that swing. The single-branch reference, (VIN - Vgs) / R, rose only about 1.5 times over the same range, and the 0.35 um res_high_po added its temperature coefficient of +0.05 %/K and a width spread of about 3 % each way that follows the transistor corner. Over the locked corners and the crossings the code-0 clock spread by a factor of 1.94, against about 1.73 that the trim covers with 5 % to spare at both ends. A second reference branch now drops a long PMOS Vgs in series with its resistor, so it carries little at ss and cold and most of its current at ff and hot, and both resistors are 0.69 um wide. The code-0 spread fell to 1.43 over the four corners and six crossings.
+
+The trim range after the changes of 3.10 to 3.16 is given in the table below (`make crossings`, schematic). Passives are high at every ss condition and low at every ff condition except where the name says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - VIN (V)
+     - temperature (C)
+     - code 0 (MHz)
+     - code 31 (MHz)
+     - largest step (%)
+   * - tt
+     - 1.80
+     - 27
+     - 7.24
+     - 13.86
+     - 2.91
+   * - ss_cold
+     - 1.60
+     - -40
+     - 6.54
+     - 12.32
+     - 2.83
+   * - ss_hot
+     - 1.60
+     - 125
+     - 6.22
+     - 12.20
+     - 2.99
+   * - ff_hot
+     - 1.95
+     - 125
+     - 7.76
+     - 15.08
+     - 2.95
+   * - ss_cold_high_vin
+     - 1.95
+     - -40
+     - 7.18
+     - 13.55
+     - 2.82
+   * - ss_hot_high_vin
+     - 1.95
+     - 125
+     - 6.61
+     - 12.80
+     - 2.93
+   * - ff_hot_low_vin
+     - 1.60
+     - 125
+     - 7.15
+     - 14.05
+     - 3.00
+   * - ff_cold_low_vin
+     - 1.60
+     - -40
+     - 7.66
+     - 14.58
+     - 2.85
+   * - ss_cold_low_passives
+     - 1.60
+     - -40
+     - 8.62
+     - 16.09
+     - 2.84
+   * - ff_hot_high_passives
+     - 1.95
+     - 125
+     - 6.01
+     - 11.68
+     - 2.97
+
+Over ten fixed-seed samples the code-0 clock reached at most 8.13 MHz (ff_hot) and 9.15 MHz (ss_cold_low_passives), and the code-31 clock fell to 11.59 MHz (ss_cold), 11.71 MHz (ss_hot) and 11.27 MHz (ff_hot_high_passives). The locked corners come from `signoff sim signoff/shrydo.toml trim step`, the crossings and ss_hot from `make crossings`, all on the schematic. With the reworked VCO the clock bench settled on code 13 at tt, 19 at ss_cold, 20 at ss_hot and 10 at ff_hot, with errors of 0.34, 0.77, 0.14 and 0.68 %, and on at most 1.97 % over ten samples at tt. Before calibration the clock was up to 14.8 % from 10 MHz (ff_hot), and up to 11.6 % over the samples (`signoff sim signoff/shrydo.toml clock`, schematic).
+
+3.11 Mismatch from the shared mirror references
+-----------------------------------------------
+Ten fixed-seed samples moved the untrimmed clock by up to 13.9 % at tt. pgate was set by two W = 1, L = 2 um diodes and ngate by one, and an error in either moves every stage at once, while a starver's own error is averaged over the ten edges of a period. With four units for each reference the sigma of the code-0 clock over ten samples at tt fell from 6.2 to 3.7 % (trim bench, schematic). Longer units (L = 6 um) gave 3.1 % on their own, but made the frequency rise much faster than the current at ss, -40 C with low passives (15.5 MHz at code 0), so the unit size was kept.
+
+3.12 Code-0 step above 3 %
+--------------------------
+The ring's frequency rises slightly faster than its current, so with a base of 34 units the step from code 0 to code 1 was 3.1 to 3.3 %. The base is now 37 units, and the largest step at code 0 and the carries is 2.82 to 3.00 % over the corners and crossings.
+
+3.13 Late first edge at ss_hot
+------------------------------
+The four-unit references added capacitance on pgate and ngate, and the first edge came 27.6 ns after EN at ss_hot. The pgate kick grew from 9 to 11.5 um and the ngate kick from 5 to 6 um on a side, and the first edge now comes 6.4 to 17.5 ns after EN, with the clock within 1 % of its final frequency 0.29 to 1.19 us after EN (`make crossings`, code 16).
+
+3.14 Frequency rises with VIN
+-----------------------------
+The second branch's current grows with VIN faster than the first branch's, so the clock now rises 6 to 10 % from 1.6 to 1.95 V at code 0, where it fell about 5 % before. A smaller second branch halved that rise but widened the corner spread to 1.57, which leaves too little of the trim range for mismatch. The clockdrift bench still ends within 2.9 % of 10 MHz at the four corners (`signoff sim signoff/shrydo.toml clockdrift`, schematic).
+
+3.15 Edge at td misread
+-----------------------
+A when-measure whose first crossing lies within about a nanosecond of td can return a false time for it. In one mismatch sample of the step bench a crossing 0.3 ns after td was reported 55 ns before td, so the first slot read a 9.3 % step. In the clock bench at tt, sample 5, the first calibrated edge came 0.45 ns after td and was skipped by the start measure but counted by the stop measure, so 19 periods were taken for 20 and the error read 5.22 % instead of 0.23 %. The trim, step, clock, clockdrift and powerup benches now count from the second edge after td, and the clock bench runs to 31 us so that its last count still ends inside the run at ss_cold.
+
+3.16 Duty cycle above 52 % at ff_hot
+------------------------------------
+Measured as the share of ten periods that CLK spends above VIN / 2, the duty cycle ran from 48.3 % at ss, -40 C with low passives to 52.1 % at ff_hot and at ff, 125 C, 1.95 V with high passives. The first buffer's PMOS was narrowed from 0.6 to 0.58 um, which lowers its trip point and gives 48.0 to 52.0 % (`make crossings`).
 
 4 Calibration logic and its interface
 =====================================

@@ -151,3 +151,54 @@ def test_clockdrift_late_ready(tmp_path):
     figures, _ = run_bench("clockdrift", "fake_clock.spice", tmp_path, fake_ready="30u", fake_f2="9.6meg")
     assert figures["cal_error_pct"] == pytest.approx(4.0, abs=0.01)
     assert figures["ready_margin_us"] == pytest.approx(-2.5, abs=0.003)
+
+
+# ----------------------------------------------------------------------
+# trim
+# ----------------------------------------------------------------------
+
+def test_trim_both_ends(tmp_path):
+    figures, _ = run_bench("trim", "fake_vco.spice", tmp_path, fake_f0="7meg", fake_df="0.2meg")
+    assert figures["f_code0_mhz"] == pytest.approx(7.0, abs=0.01)
+    assert figures["f_code31_mhz"] == pytest.approx(13.2, abs=0.01)
+
+
+def test_trim_clock_stopped_before_code_step(tmp_path):
+    figures, log = run_bench("trim", "fake_vco.spice", tmp_path, fake_stop="3u")
+    assert "f_code0_mhz" not in figures
+    assert "f_code31_mhz" not in figures
+    assert "not found" in log
+
+
+def test_trim_clock_stopped_after_code_step(tmp_path):
+    figures, _ = run_bench("trim", "fake_vco.spice", tmp_path, fake_stop="5u")
+    assert figures["f_code0_mhz"] == pytest.approx(7.0, abs=0.01)
+    assert "f_code31_mhz" not in figures
+
+
+# ----------------------------------------------------------------------
+# step
+# ----------------------------------------------------------------------
+
+def test_step_linear_code(tmp_path):
+    figures, _ = run_bench("step", "fake_vco.spice", tmp_path, fake_f0="7meg", fake_df="0.2meg")
+    assert figures["step_max_pct"] == pytest.approx(100 * 0.2 / 7.0, abs=0.01)
+    assert figures["step_min_pct"] == pytest.approx(100 * 0.2 / 11.6, abs=0.01)
+
+
+def test_step_largest_at_msb(tmp_path):
+    figures, _ = run_bench("step", "fake_vco.spice", tmp_path, fake_extra="0.5meg")
+    assert figures["step_max_pct"] == pytest.approx(100 * 0.7 / 10.0, abs=0.01)
+
+
+def test_step_falling_at_msb(tmp_path):
+    figures, _ = run_bench("step", "fake_vco.spice", tmp_path, fake_extra="-0.5meg")
+    assert figures["step_min_pct"] == pytest.approx(-100 * 0.3 / 10.0, abs=0.01)
+    assert figures["step_max_pct"] == pytest.approx(100 * 0.2 / 7.0, abs=0.01)
+
+
+def test_step_clock_stopped(tmp_path):
+    figures, log = run_bench("step", "fake_vco.spice", tmp_path, fake_stop="8u")
+    assert "step_max_pct" not in figures
+    assert "step_min_pct" not in figures
+    assert "not found" in log
