@@ -174,10 +174,11 @@ The trim range after the changes of 3.10 to 3.16 is given in the table below (`m
      - 2.97
 
 Over ten fixed-seed samples the code-0 clock reached at most 8.13 MHz (ff_hot) and 9.15 MHz (ss_cold_low_passives), and the code-31 clock fell to 11.59 MHz (ss_cold), 11.71 MHz (ss_hot) and 11.27 MHz (ff_hot_high_passives). The locked corners come from `signoff sim signoff/shrydo.toml trim step`, the crossings and ss_hot from `make crossings`, all on the schematic. With the reworked VCO the clock bench settled on code 13 at tt, 19 at ss_cold, 20 at ss_hot and 10 at ff_hot, with errors of 0.34, 0.77, 0.14 and 0.68 %, and on at most 1.97 % over ten samples at tt. Before calibration the clock was up to 14.8 % from 10 MHz (ff_hot), and up to 11.6 % over the samples (`signoff sim signoff/shrydo.toml clock`, schematic).
+The whole circuit with the reworked VCO gave at least 1.903 x VIN (ss_hot), at most 29.7 mV of ripple, 69.3 % analog efficiency at ff_hot against 70.0 % before, READY within 26.3 us and at most 0.333 V of junction forward bias (`signoff sim signoff/shrydo.toml top` at the four corners, schematic).
 
 3.11 Mismatch from the shared mirror references
 -----------------------------------------------
-Ten fixed-seed samples moved the untrimmed clock by up to 13.9 % at tt. pgate was set by two W = 1, L = 2 um diodes and ngate by one, and an error in either moves every stage at once, while a starver's own error is averaged over the ten edges of a period. With four units for each reference the sigma of the code-0 clock over ten samples at tt fell from 6.2 to 3.7 % (trim bench, schematic). Longer units (L = 6 um) gave 3.1 % on their own, but made the frequency rise much faster than the current at ss, -40 C with low passives (15.5 MHz at code 0), so the unit size was kept.
+Ten fixed-seed samples moved the untrimmed clock by up to 13.9 % at tt. pgate was set by two W = 1, L = 2 um diodes and ngate by one, and an error in either moves every stage at once, while a starver's own error is averaged over the ten edges of a period. With four units for each reference the sigma of the code-0 clock over ten samples at tt fell from 6.2 to 3.7 % (trim bench, schematic). Longer units (L = 6 um) gave 3.1 % on their own, but made the frequency rise much faster than the current at ss, -40 C with low passives (15.5 MHz at code 0), so the unit size was kept. The four-unit references and the larger reference current raise the VCO's supply current at code 16 to 6.4 to 18.1 uA over the corners and crossings, from 4.0 to 10.2 uA before (start-up bench, schematic).
 
 3.12 Code-0 step above 3 %
 --------------------------
@@ -193,7 +194,7 @@ The second branch's current grows with VIN faster than the first branch's, so th
 
 3.15 Edge at td misread
 -----------------------
-A when-measure whose first crossing lies within about a nanosecond of td can return a false time for it. In one mismatch sample of the step bench a crossing 0.3 ns after td was reported 55 ns before td, so the first slot read a 9.3 % step. In the clock bench at tt, sample 5, the first calibrated edge came 0.45 ns after td and was skipped by the start measure but counted by the stop measure, so 19 periods were taken for 20 and the error read 5.22 % instead of 0.23 %. The trim, step, clock, clockdrift and powerup benches now count from the second edge after td, and the clock bench runs to 31 us so that its last count still ends inside the run at ss_cold.
+A when-measure whose first crossing lies within about a nanosecond of td can return a false time for it. In one mismatch sample of the step bench a crossing 0.3 ns after td was reported 55 ns before td, so the first slot read a 9.3 % step. In the clock bench at tt, sample 5, the first calibrated edge came 0.45 ns after td and was skipped by the start measure but counted by the stop measure, so 19 periods were taken for 20 and the error read 5.22 % instead of 0.23 %. The trim, step, clock, clockdrift and powerup benches and the VCO's block benches now count from the second edge after td, and the clock bench runs to 31 us so that its last count still ends inside the run at ss_cold.
 
 3.16 Duty cycle above 52 % at ff_hot
 ------------------------------------

@@ -59,8 +59,8 @@ vhalf    half     0        {vdd/2}
 
 .control
 run
-meas tran t_start when v(clk)=v(half) rise=1 td=2.5u
-meas tran t_stop when v(clk)=v(half) rise=31 td=2.5u
+meas tran t_start when v(clk)=v(half) rise=2 td=2.5u
+meas tran t_stop when v(clk)=v(half) rise=32 td=2.5u
 meas tran i_avg avg i(vmeter) from=$&t_start to=$&t_stop
 let freq_mhz = 30 / (t_stop - t_start) / 1e6
 let iin_ua = i_avg * 1e6
