@@ -174,7 +174,7 @@ The trim range after the changes of 3.10 to 3.16 is given in the table below (`m
      - 2.97
 
 Over ten fixed-seed samples the code-0 clock reached at most 8.13 MHz (ff_hot) and 9.15 MHz (ss_cold_low_passives), and the code-31 clock fell to 11.59 MHz (ss_cold), 11.71 MHz (ss_hot) and 11.27 MHz (ff_hot_high_passives). The locked corners come from `signoff sim signoff/shrydo.toml trim step`, the crossings and ss_hot from `make crossings`, all on the schematic. With the reworked VCO the clock bench settled on code 13 at tt, 19 at ss_cold, 20 at ss_hot and 10 at ff_hot, with errors of 0.34, 0.77, 0.14 and 0.68 %, and on at most 1.97 % over ten samples at tt. Before calibration the clock was up to 14.8 % from 10 MHz (ff_hot), and up to 11.6 % over the samples (`signoff sim signoff/shrydo.toml clock`, schematic).
-The whole circuit with the reworked VCO gave at least 1.903 x VIN (ss_hot), at most 29.7 mV of ripple, 69.3 % analog efficiency at ff_hot against 70.0 % before, READY within 26.3 us and at most 0.333 V of junction forward bias (`signoff sim signoff/shrydo.toml top` at the four corners, schematic).
+The whole circuit with the reworked VCO gave at least 1.903 x VIN (ss_hot), at most 29.7 mV of ripple, 69.3 % analog efficiency at ff_hot against 70.0 % before, READY within 26.3 us and at most 0.333 V of junction forward bias (`signoff sim signoff/shrydo.toml top` at the four corners, schematic). From the supply ramp READY came within 28.0 us with the clock within 0.71 % of 10 MHz, and the no-load current at tt was 122.8 uA against 118 uA before (`signoff sim signoff/shrydo.toml powerup noload` at the four corners, schematic).
 
 3.11 Mismatch from the shared mirror references
 -----------------------------------------------
