@@ -13,7 +13,7 @@ RTL      := rtl/shrydo_cal.sv
 
 LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: rtl logic reset layout layout-image sim test check
+.PHONY: rtl logic reset layout layout-image sim test check crossings
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -73,3 +73,7 @@ check: rtl layout test
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
+
+# VCO over the locked corners and the crossings, outside CI
+crossings:
+	signoff sim crossings/vco.toml trim step settle mode --out build/signoff/crossings

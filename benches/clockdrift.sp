@@ -10,7 +10,7 @@ Shrydo clockdrift: calibrated clock after VIN moves across its range
 * VIN moves from vfrom to vto about 1.5 us after READY. Tracking decides
 * every four windows (19.2 us), so the clock is measured after the third
 * decision that follows READY. EN and REFCLK stay at the lower supply.
-.param ten=0.5u tmove=27.5u tstop=87u vfrom=1.6 vto=1.95
+.param ten=0.5u tmove=27.5u tstop=88u vfrom=1.6 vto=1.95
 
 VSUP vsup 0 pwl(0 {vfrom} {tmove} {vfrom} {tmove+2u} {vto})
 RSUP vsup vin 1
@@ -33,8 +33,8 @@ run
 * READY must come before VIN moves
 meas tran tready when v(ready)=0.8 rise=1
 let early = 27.5e-6 - tready
-meas tran tc1 when v(clk)=0.975 rise=1 td=84.5e-6
-meas tran tc2 when v(clk)=0.975 rise=21 td=84.5e-6
+meas tran tc1 when v(clk)=0.975 rise=2 td=84.5e-6
+meas tran tc2 when v(clk)=0.975 rise=22 td=84.5e-6
 let f_cal_mhz = 20/(tc2 - tc1)/1e6
 let cal_error_pct = abs(f_cal_mhz/10 - 1)*100
 let ready_margin_us = early*1e6

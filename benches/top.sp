@@ -95,8 +95,8 @@ let below_vss_v = vecmax(under)
 meas tran ten2 when v(en)=$&vmid rise=2
 meas tran tready2 when v(ready)=$&vmid rise=2
 let tc = tready2 + 1u
-meas tran tc1 when v(xdut.clk)=$&vmid rise=1 td=$&tc
-meas tran tc2 when v(xdut.clk)=$&vmid rise=21 td=$&tc
+meas tran tc1 when v(xdut.clk)=$&vmid rise=2 td=$&tc
+meas tran tc2 when v(xdut.clk)=$&vmid rise=22 td=$&tc
 let reenable_ready_us = (tready2 - ten2)*1e6
 let reenable_error_pct = abs(20/(tc2 - tc1)/10e6 - 1)*100
 
