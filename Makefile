@@ -13,7 +13,7 @@ RTL      := rtl/shrydo_cal.sv
 
 LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: rtl logic reset layout layout-image sim test check crossings
+.PHONY: rtl logic reset layout layout-image sim test check crossings mismatch
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -74,6 +74,26 @@ check: rtl layout test
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
 
-# VCO over the locked corners and the crossings, outside CI
-crossings:
-	signoff sim crossings/vco.toml trim step settle mode --out build/signoff/crossings
+# ----------------------------------------------------------------------
+# Records, outside CI
+# ----------------------------------------------------------------------
+
+CROSSINGS := x_ss_hv_cold,x_ff_lv_hot,x_ss_cold_low_rc,x_ff_hot_high_rc,x_ss_hv_hot_high_rc
+RECORD    := python3 records/write_record.py
+
+# Each block's shortest bench and the whole circuit at the crossings of
+# the specification's ranges, written to doc/crossings.rst
+crossings: rtl layout
+	$(RECORD) doc/crossings.rst "Shrydo at the crossings" \
+	  "The runs below hold each block and the whole circuit to the sign-off rows at the crossings of the specification's ranges (records/corners.toml), and the VCO also at the locked corners and over mismatch (records/vco.toml). Rows with samples are left out of the whole-circuit runs." \
+	  "signoff sim records/vco.toml trim step settle mode --out $(BUILD)/records/vco" \
+	  "signoff sim records/crossings.toml trim step clock start phase top --corner $(CROSSINGS) --samples 0 --out $(BUILD)/records/crossings" \
+	  "signoff sim records/core_crossings.toml core_rout --corner $(CROSSINGS) --out $(BUILD)/records/core" \
+	  "signoff sim records/boost_crossings.toml boost_drive --corner $(CROSSINGS) --out $(BUILD)/records/boost"
+
+# Five fixed-seed samples of the whole circuit at tt, written to
+# doc/top_mismatch.rst
+mismatch: rtl layout
+	$(RECORD) doc/top_mismatch.rst "Shrydo whole circuit over mismatch" \
+	  "The run below repeats the top bench at tt with five fixed-seed mismatch samples (records/top_mismatch.toml), with the core and the booster extracted." \
+	  "signoff sim records/top_mismatch.toml top --corner tt --out $(BUILD)/records/top_mismatch"

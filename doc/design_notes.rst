@@ -79,7 +79,7 @@ Over ten mismatch samples of the start bench at tt, one sample switched the sele
 3 VCO
 =====
 
-The failures in 3.1 to 3.8 were met while the VCO was sized on its code bench (benches/blocks/vco_code.sp), and 3.9 showed in the clock bench. Those from 3.10 on were met while the trim range was widened, on the trim and step benches and the start-up bench benches/blocks/vco_settle.sp, run through crossings/vco.toml over the locked corners and the crossings.
+The failures in 3.1 to 3.8 were met while the VCO was sized on its code bench (benches/blocks/vco_code.sp), and 3.9 showed in the clock bench. Those from 3.10 on were met while the trim range was widened, on the trim and step benches and the start-up bench benches/blocks/vco_settle.sp, run through records/vco.toml over the locked corners and the crossings.
 
 3.1 Mirror ratio moved over corners
 -----------------------------------
@@ -252,8 +252,7 @@ The synchroniser sampled REFCLK's level with the VCO clock, so a high time short
 After READY a count outside 47 to 49 stepped the code. One count is 2.1 % and a code step up to 2.9 %, so the tracked clock could rest 4.7 % from 10 MHz. Tracking now sums four windows and steps outside 188 to 196, which holds a step of up to 3.7 % without hunting even where the sum reads one count off at each end, and a single window outside 45 to 51 steps at once so that a large supply move is followed window by window. A band of 190 to 194 made the logic bench's 3.7 % and 4.2 % DAC-step cases reverse direction every decision.
 
 5 Core layout
-======
-
+=============
 
 The core is drawn by layout/shrydo_core.tcl from the kit's Magic generators, and ``make layout`` writes build/gds/shrydo_core.gds. A switch column on the left holds MTP, MTN, MBS, MBP and MBN from top to bottom. Each is a multi-finger device of the schematic's W, L and nf inside the generator's own guard ring, which is its body tie. MTP's n+ ring ties its well to VHIGH, and grounded p+ rings enclose MTP and the pair MBP and MBS. CFLY is 84 units of cap_mim_m3_1 (30 x 30 um) in 7 columns by 12 rows beside the switches, and COUT is 444 units in 37 columns by 12 rows, which tiles exactly. The bottom plates of each array form one metal3 sheet, and the top plates are joined by a metal4 strap over each column, running into an 8 um TOP bus and a 20 um VOUT bus of metal4 and metal5 above the arrays. VIN and VSS run on 6 um metal3 trunks along the left edge, the VSS return below the arrays is 20 um of metal3 to metal5, and nothing runs under CFLY. The layout is shown in doc/shrydo_core_layout.png (``make layout-image``).
 
@@ -334,7 +333,7 @@ The kit's 5 V substrate ring around MTP left its thick-oxide marker narrower tha
 --------------------------------
 
 The rows are judged on a capacitance-only extraction, which leaves out the resistance of the straps. With a 10 um VOUT bus and VSS return, a run of the whole circuit at ff_hot with the core extracted with resistance gave 41.0 mV of ripple against 26.7 mV without it, over the 40 mV limit. The transfer current of about 11 mA crosses the VOUT bus between MTP and COUT and the VSS return between COUT and the VSS pin, and the VOUT pin sits at MTP's end of the bus, so the pin sees the drop across both. Both straps were widened to 20 um and the VSS return stitched every 10 um. The same run then gave 32.9 mV with resistance and 26.4 mV without, and the core bench alone at ff_hot gave 23.8 mV with resistance against 27.9 mV before the change and 20.2 mV without resistance. Resistance raises the core's output resistance at ff_hot from 763.0 to 769.0 ohm. The runs with resistance used a copy of the configuration with parasitics "rc" (``signoff sim ... top --corner ff_hot``, 24 minutes of CPU time), which CI does not run.
-=======
+
 6 Booster layout
 ================
 

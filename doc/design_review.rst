@@ -2,7 +2,7 @@
 Shrydo design review
 ======================
 
-The plan was reviewed before any design work, again after four changes to it (the trim code tracks after READY, the reference synchroniser resets to 1, the start-up block forms RUN and gates the precharge with it, and MTP closes before MBP at the start of phase 2), and once more after two changes made while building (the first window waits for the fourth reference edge, and a small switch MBS beside MBP carries the transfers during SOFT). Each review worked concrete cases through the plan by hand and reported only faults it could show. A further set of cases was worked on the plan and the specification alone. This file keeps the result. No requirement was eased for any finding.
+The plan was reviewed before any design work, again after four changes to it (the trim code tracks after READY, the reference synchroniser resets to 1, the start-up block forms RUN and gates the precharge with it, and MTP closes before MBP at the start of phase 2), and once more after two changes made while building (the first window waits for the fourth reference edge, and a small switch MBS beside MBP carries the transfers during SOFT). The first circuit was then read and run beyond the locked corners, four faults were found, and the changes that mend them were reviewed together with the floorplan of the core and the booster before either was drawn. Each review worked concrete cases through the plan by hand and reported only faults it could show. This file keeps the result. No requirement was eased for any finding.
 
 1 First review of the plan
 ==========================
@@ -166,10 +166,95 @@ The findings of the review of the last two changes are listed in the table below
 
 The review also left one case open by hand: on the power-up ramp at ff_hot the first window opens only about 0.8 us after VIN settles, which is less than the VCO's settling time measured at a steady supply. The powerup bench covers it through the clock_powerup row, whose worst error was 1.30 % at ff_hot.
 
-5 Review of the core floorplan
-==============================
+5 Faults found in the first circuit
+===================================
 
-The floorplan of the drawn core was reviewed before the arrays and straps were drawn. The findings are listed in the table below with what the layout does about each.
+The first circuit was read and run at conditions beyond the locked corners. The four faults found are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - REFCLK at 30 % duty (120 ns high) at ff, 1.95 V, 125 C with high passives, where code 16 runs at 7.5 MHz. A high time shorter than a VCO period fell between two VCO edges, each lost edge lengthened a window by 8 %, and after a re-enable the search ended at 5.9 MHz without READY.
+     - serious
+     - A toggle flop on REFCLK, synchronised into the VCO domain, so every rising edge counts whatever the duty (design notes, section 4.6).
+     - logic bench duty sweep from 20 to 80 %; row clock_duty (25 % duty) at every corner; rows reenable_ready and reenable_clock of the top bench at every corner.
+   * - D2
+     - At ff, 1.95 V, 125 C with high passives code 31 gave only 10.02 MHz, and mismatch alone moved the untrimmed clock by up to 13.9 %.
+     - serious
+     - See section 6, H1 and H2.
+     - rows of the trim bench at every corner and over mismatch.
+   * - D3
+     - GTN reached -0.71 V at the first edge after enable, BOT -0.29 V in every dead time after phase 1, and the booster's LA -0.38 V every cycle, all n+ junctions into the substrate.
+     - serious
+     - DA gated by RUN and natives holding GTN and BB while RUN is low; MBN opens after MTN; a dummy on LA cancels ML1's gate charge (design notes, sections 1.6 to 1.8).
+     - rows below_vss and below_vss_powerup at every corner.
+   * - D4
+     - The tracked clock could rest 4.72 % from 10 MHz at ss_hot, because one count is 2.1 % and a code step up to 2.9 %.
+     - minor
+     - Tracking sums four windows with a band of 188 to 196 and steps at once on a window outside 45 to 51 (design notes, section 4.7).
+     - row clock_drift (5 %) and stretch row clock_drift_stretch (3 %) at every corner; logic bench drift and DAC-step cases.
+
+6 Review of the changes
+=======================
+
+The changes that mend D1 to D4 were reviewed before they were built. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The crossing list left out the slowest case of the VCO. Since the ss corner at 1.6 V and 125 C with high passives was within 9.9 % of 10 MHz and the ff case at 1.95 V with the same passives ran at 7.53 MHz, the loss comes from VIN, so ss at 1.95 V and 125 C with high passives runs at or below 7.53 MHz, and a slow mismatch sample leaves code 31 about 14 % low. The bias as described predicts the opposite sign of the VIN dependence.
+     - serious
+     - The ring's speed per unit of current was measured and halves from ss, cold and 1.6 V to ff, hot and 1.95 V, because a starved edge swings past a lower threshold at a higher VIN. The reference gained a second branch, a long PMOS diode in series with a resistor, which carries more at ff and hot, the resistors became the 0.69 um res_high_po, the starver references grew to four units each, and the DAC base to 37 units (design notes, sections 3.10 to 3.16). The crossings include ss at 1.95 V and 125 C with high passives.
+     - rows trim_low and trim_high at every corner and over 10 samples at tt, ss_cold and ff_hot; records/vco.toml at the crossings and over mismatch at the slowest and fastest of them (make crossings).
+   * - H2
+     - With the DAC as I_U (B + code), a step of at most 3 % at code 0 needs B of at least 33, and the two range rows then allow an untrimmed spread of at most 1.73 times, against 1.93 measured. No row held the step between adjacent codes, so a wider range bought with a smaller base could break the 3 % stretch row and the tracking band unseen.
+     - serious
+     - A step bench measures the step from code 0 to 1 and at the carries 7 to 8, 15 to 16 and 23 to 24, held to 3.1 %. The reworked VCO runs code 0 at 9.15 MHz at most and code 31 at 11.27 MHz at least over the corners, the crossings and the mismatch sets run, with a largest step of 3.00 % (schematic, records/vco.toml and signoff sim of the trim and step benches).
+     - rows trim_step (3.1 %) and trim_monotonic at every corner, and trim_step_mismatch over 10 samples.
+   * - H3
+     - A sum of four windows reads one count off at either end as the phases drift, so with a band of 189 to 195 a step above 3.2 % (a DAC step with mismatch near code 8) makes the code alternate between two values every 19.2 us. Saturation at codes 0 and 31 was not stated.
+     - minor
+     - The band is 188 to 196, which holds a step of up to 3.7 %, and the code saturates at 0 and 31 (design notes, section 4.7).
+     - logic bench cases with a DAC step of 3.7 % and 4.2 % at code 8 over ten decisions, which fail on any reversal (a band of 190 to 194 fails them); logic bench cases with 10 MHz beyond either end of the code range.
+   * - H4
+     - At one step per 19.2 us a move of VIN across its range takes several decisions, about 135 us if the clock moves 16 %, and most of them outside 5 %.
+     - minor
+     - A single window outside 45 to 51 (beyond about 6 %) steps the code at once and restarts the sum.
+     - rows clock_drift and clock_drift_down (5 %) and their stretch rows (3 %) at every corner, with VIN moving 1.6 to 1.95 V and back.
+   * - H5
+     - A keeper on LA weak enough for MP1 to flip the latch at ss_cold (VHIGH near 1.6 V at start-up) cuts the kick by only about 10 %, and a stronger one stops the latch.
+     - minor
+     - A half-size dummy on LA driven by a fast inverted copy of A2 cancels the charge. The keeper was tried first and slowed LA's rise to about 50 ns at ss_cold (design notes, section 1.8).
+     - rows below_vss and below_vss_powerup at every corner.
+   * - H6
+     - The longer top bench, the drift bench and the new rows raise the CI time from the budgeted 107 CPU minutes to about 160.
+     - minor
+     - The CI time is measured on every landing and recorded in the README, against the 30 minute aim.
+     - the wall time printed by .ci/run.
+   * - H7
+     - If RUN followed EN alone, the natives on GTN and BB would never act with EN tied to VIN.
+     - minor
+     - None needed. RUN is EN AND the power-on reset's release, formed at VIN level in the start-up block, and RUNB follows VIN on the ramp through its coupling capacitor.
+     - row below_vss_powerup at every corner.
+
+7 Review of the floorplan
+=========================
+
+The floorplan of the core and the booster was reviewed before either was drawn. The findings are listed in the table below with what the layout does about each.
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +285,70 @@ The floorplan of the drawn core was reviewed before the arrays and straps were d
      - minor
      - The VOUT bus and the VSS return are 20 um of metal4 and metal5 (VSS also metal3). With 10 um straps a run with resistance gave 41.0 mV of ripple at ff_hot, and with 20 um straps 32.9 mV (design notes, section 5.8). The sign-off extraction stays capacitance only.
      - one run of the top bench at ff_hot with resistance, outside CI; listed in the pending list.
+
+8 Review of the early MTP order
+===============================
+
+While the junction repairs were built, BOT still fell to -0.41 V at ff_hot on the supply ramp, because MTP closing first pulls the floating plates towards a VOUT still below VIN. The change that mends it (design notes, section 1.9) was reviewed after a first cut and before it was kept. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - MBN's hold, VLOW AND NOT P2, was also true in the dead time after phase 2, so MBN closed while MBS or MBP still conducted (13 mA at ff_hot during SOFT, about 40 mA through MBP after an overload).
+     - serious
+     - The hold is VLOW AND D1, which is true only from P1's fall until D1 releases P2.
+     - rows bottom_gap (at least 1 ns) and bottom_overlap (0 ns) of the phase bench with VLOW and SOFT each high and low, at every corner.
+   * - E2
+     - With A2 = NOT P1, MTP stayed closed into phase 1 while MBN pulled BOT down, which returned charge from COUT, and the multiplexed A2 could glitch on a VLOW edge in phase 2.
+     - minor
+     - A2 = P2 OR (VLOW AND D1 AND NOT P1), so MTP closes early but still opens as P2 falls, and the gate has no hazard.
+     - rows below_vss and below_vss_powerup; the phase bench.
+   * - E3
+     - After an overload that takes VOUT below VIN with SOFT low, the early order would run with MBP and drive about 90 mA through MTP.
+     - minor
+     - MBP is held open while SOFT or VLOW is high, so MBS carries those transfers.
+     - the phase bench with VLOW high and SOFT low (no overlap, MBP held). An overload case on the whole circuit is not run.
+   * - E4
+     - A VIN dip below the power-on threshold forces the selector to VIN while VOUT is still high, which joins VHIGH to VIN below VOUT.
+     - minor
+     - None. The dip is outside the specified VIN range, and the hold predates this change; it keeps VHIGH defined on the supply ramp (design notes, section 2.2).
+     - not covered.
+
+
+9 Stability and start-up
+========================
+
+No block contains a feedback amplifier, and no bias is self-referenced: every bias current comes from a resistor from VIN into a diode. The only closed loop is the digital tracking of the trim code, and the only nodes that must find their state from the supply are latches and the selected well. The table below gives, for each block, why it needs no stability or start-up row beyond those listed, and the rows that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Block
+     - Loops and self-biased nodes
+     - Covered by
+   * - shrydo_core
+     - Switches and capacitors only. VOUT starts from the native precharge.
+     - startup_vout, powerup.
+   * - shrydo_boost
+     - The MTP channel's cross-coupled latch is rewritten by A2 and A2B every cycle, and GTN and BB are held near VIN while RUN is low.
+     - gtn_boost and gtp_swing of the booster's configuration; below_vss and below_vss_powerup.
+   * - shrydo_vco
+     - A ring with one intended mode. Its bias is two resistor branches into a diode, so it needs no start-up circuit, and kicks from EN bring the gate lines near their levels.
+     - the clock rows; first-edge, settling and three-edge-mode rows of records/vco.toml at the corners and crossings (make crossings).
+   * - shrydo_phase
+     - Gates and delay chains, no loop.
+     - bottom_gap and bottom_overlap.
+   * - shrydo_start
+     - The cross-coupled well selector and the power-on detector use positive feedback for hysteresis, and VHIGH must follow the higher rail from the start of the supply ramp. The comparator is open loop.
+     - vhigh_shortfall_powerup, junction_forward_bias_powerup, por_release and selector_shortfall, with mismatch samples for the last two.
+   * - shrydo_cal
+     - The tracking loop steps the code by one per decision within a band wider than the largest step, so it cannot oscillate.
+     - logic bench DAC-step cases, which fail on any reversal; clock_drift and clock_drift_down at every corner.
