@@ -127,9 +127,18 @@ module shrydo_cal (
     logic [1:0]          track_windows;
     logic [SUM_BITS-1:0] track_sum;
     logic [SUM_BITS-1:0] track_total;
+    logic                fast_slow, fast_fast, sum_due;
+    logic                step_up, step_down;
 
     assign too_fast    = vco_count > TARGET_COUNT;
     assign track_total = track_sum + SUM_BITS'(vco_count);
+
+    // tracking decisions after ready
+    assign fast_slow = vco_count < FAST_LOW;
+    assign fast_fast = vco_count > FAST_HIGH;
+    assign sum_due   = track_windows == TRACK_WINDOWS - 1;
+    assign step_up   = fast_slow || (!fast_fast && sum_due && track_total < TRACK_LOW);
+    assign step_down = fast_fast || (!fast_slow && sum_due && track_total > TRACK_HIGH);
 
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
@@ -146,22 +155,18 @@ module shrydo_cal (
                 trim  <= (trim & ~(too_fast ? trial : 5'b0)) | (trial >> 1);
                 trial <= trial >> 1;
                 ready <= trial[0];
-            end else if (vco_count < FAST_LOW || vco_count > FAST_HIGH) begin
-                track_windows <= '0;
-                track_sum     <= '0;
-                if (vco_count < FAST_LOW && trim != 5'd31)
-                    trim <= trim + 5'd1;
-                else if (vco_count > FAST_HIGH && trim != 5'd0)
-                    trim <= trim - 5'd1;
-            end else if (track_windows != TRACK_WINDOWS - 1) begin
-                track_windows <= track_windows + 2'd1;
-                track_sum     <= track_total;
             end else begin
-                track_windows <= '0;
-                track_sum     <= '0;
-                if (track_total < TRACK_LOW && trim != 5'd31)
+                if (fast_slow || fast_fast || sum_due) begin
+                    track_windows <= '0;
+                    track_sum     <= '0;
+                end else begin
+                    track_windows <= track_windows + 2'd1;
+                    track_sum     <= track_total;
+                end
+
+                if (step_up && trim != 5'd31)
                     trim <= trim + 5'd1;
-                else if (track_total > TRACK_HIGH && trim != 5'd0)
+                else if (step_down && trim != 5'd0)
                     trim <= trim - 5'd1;
             end
         end
