@@ -85,7 +85,7 @@ RECORD    := python3 records/write_record.py
 # the specification's ranges, written to doc/crossings.rst
 crossings: rtl layout
 	$(RECORD) doc/crossings.rst "Shrydo at the crossings" \
-	  "The runs below hold each block and the whole circuit to the sign-off rows at the crossings of the specification's ranges (records/corners.toml), and the VCO also at the locked corners and over mismatch (records/vco.toml). Rows with samples are left out of the whole-circuit runs." \
+	  "The runs below hold each block and the whole circuit to the sign-off rows at the crossings of the specification's ranges (records/corners.toml), and the VCO also at the locked corners and over mismatch (records/vco.toml). Rows with samples are left out of the whole-circuit runs. The efficiency row has no figure until the logic's supply current is simulated, so that run exits with status 1." \
 	  "signoff sim records/vco.toml trim step settle mode --out $(BUILD)/records/vco" \
 	  "signoff sim records/crossings.toml trim step clock start phase top --corner $(CROSSINGS) --samples 0 --out $(BUILD)/records/crossings" \
 	  "signoff sim records/core_crossings.toml core_rout --corner $(CROSSINGS) --out $(BUILD)/records/core" \
@@ -95,5 +95,5 @@ crossings: rtl layout
 # doc/top_mismatch.rst
 mismatch: rtl layout
 	$(RECORD) doc/top_mismatch.rst "Shrydo whole circuit over mismatch" \
-	  "The run below repeats the top bench at tt with five fixed-seed mismatch samples (records/top_mismatch.toml), with the core and the booster extracted." \
+	  "The run below repeats the top bench at tt with five fixed-seed mismatch samples (records/top_mismatch.toml), with the core and the booster extracted. The efficiency row has no figure until the logic's supply current is simulated, so the run exits with status 1." \
 	  "signoff sim records/top_mismatch.toml top --corner tt --out $(BUILD)/records/top_mismatch"
