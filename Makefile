@@ -67,10 +67,16 @@ sim: rtl
 test:
 	python3 -m pytest -q tests
 
-# Every configuration runs whole; the pending list is printed either way
+# Every configuration runs whole and side by side, because the drawn
+# blocks' DRC runs on one thread; the pending list is printed either way
 check: rtl layout test
-	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > $(BUILD)/$$(basename $$config .toml).check.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).check.log; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
 

@@ -7,7 +7,9 @@ Shrydo clock: VCO and calibration logic, phase generator as load
 .include ../cells/shrydo_phase.spice
 .include ../cells/shrydo_logic.spice
 
-.param ten=0.5u tstop=31u duty=0.5
+* REFCLK runs at 25 % duty, shorter high than any VCO period at code 16;
+* the whole-circuit benches calibrate against 50 %
+.param ten=0.5u tstop=31u duty=0.25
 
 VSUP vsup 0 {vdd}
 RSUP vsup vin 1

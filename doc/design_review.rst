@@ -184,7 +184,7 @@ The first circuit was read and run at conditions beyond the locked corners. The 
      - REFCLK at 30 % duty (120 ns high) at ff, 1.95 V, 125 C with high passives, where code 16 runs at 7.5 MHz. A high time shorter than a VCO period fell between two VCO edges, each lost edge lengthened a window by 8 %, and after a re-enable the search ended at 5.9 MHz without READY.
      - serious
      - A toggle flop on REFCLK, synchronised into the VCO domain, so every rising edge counts whatever the duty (design notes, section 4.6).
-     - logic bench duty sweep from 20 to 80 %; row clock_duty (25 % duty) at every corner; rows reenable_ready and reenable_clock of the top bench at every corner.
+     - logic bench duty sweep from 20 to 80 %; rows clock and clock_mismatch, whose bench runs REFCLK at 25 % duty, at every corner and over 10 samples; rows reenable_ready and reenable_clock of the top bench at every corner.
    * - D2
      - At ff, 1.95 V, 125 C with high passives code 31 gave only 10.02 MHz, and mismatch alone moved the untrimmed clock by up to 13.9 %.
      - serious
