@@ -1,6 +1,6 @@
 # Shrydo
 
-Shrydo is an on-chip charge-pump voltage doubler for SKY130. It turns a 1.6 to 1.95 V logic rail into an unregulated rail near 2 x VIN at 200 uA, with no external capacitors. A complementary four-switch core charges a 150 pF MIM flying capacitor to VIN in phase 1 and stacks it on VIN in phase 2, into 800 pF of on-chip output capacitance. The top-plate switches are driven from VHIGH, the higher of VIN and VOUT, which a comparator-steered well selector provides, and the NMOS top switch is bootstrapped to about 2 x VIN from its own capacitor so that it conducts from the first cycle. The pump clock is a current-starved ring VCO with a 5-bit bias trim, which the calibration logic sets to 10 MHz against a 2.5 MHz reference after every enable and keeps tracking afterwards.
+Shrydo is an on-chip charge-pump voltage doubler for SKY130. It turns a 1.6 to 1.95 V logic rail into an unregulated rail near 2 x VIN at 200 uA, with no external capacitors. A complementary four-switch core charges a 151 pF MIM flying capacitor to VIN in phase 1 and stacks it on VIN in phase 2, into 800 pF of on-chip output capacitance. The top-plate switches are driven from VHIGH, the higher of VIN and VOUT, which a comparator-steered well selector provides, and the NMOS top switch is bootstrapped to about 2 x VIN from its own capacitor so that it conducts from the first cycle. While VOUT is still below VIN, the phase generator closes the PMOS top switch as phase 1 ends, so the floating plates are never pulled below ground. The pump clock is a current-starved ring VCO with a 5-bit bias trim, which the calibration logic sets to 10 MHz against a 2.5 MHz reference after every enable and keeps tracking afterwards. The core and the booster are drawn from the kit's device generators, and every whole-circuit bench simulates their extracted layout.
 
 ## 1 Block diagram
 
@@ -13,13 +13,13 @@ The blocks and their main signals are shown below. Every analog block is a SPICE
        | start |------>| cal  |------->| vco |<-- RUN
        |       |       | (SV) |<-------|     |
        +-------+       +--+---+  CLK   +--+--+
-        ^    | VHIGH      | SOFT  READY   | CLK
-        |    |            v               v
-        |    |         +----------------------+
-        |    |         |        phase         |
-        |    |         +---+--------------+---+
-        |    |             | A1 A2        | GBN GBP GBS
-        |    v             v              v
+        ^  |  | VLOW      | SOFT  READY   | CLK
+        |  |  +--------+  v               v
+        |  |         +-v--------------------+
+        |  |         |        phase         |
+        |  |         +---+--------------+---+
+        |  | VHIGH,      | A1 A2        | GBN GBP GBS
+        |  v RUN         v              v
         |  +---------------+  GTN GTP  +------+
         |  |     boost     |---------->| core |-----> VOUT
         |  +---------------+           +--+---+
@@ -28,57 +28,94 @@ The blocks and their main signals are shown below. Every analog block is a SPICE
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit and the worst figure over the corners it is judged at. Every figure comes from the schematic with estimated wire loads in one whole `signoff run signoff/shrydo.toml`, made by `.ci/run` in a fresh clone with an empty HOME on the first cut, before the core was drawn. The two rows that name the extracted core also give one run at tt with the drawn core (`signoff sim signoff/shrydo.toml top --corner tt`); the other corners have not been run with it yet. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 125 C, high passives) and ff_hot (1.95 V, 125 C, low passives); mismatch runs are 10 fixed seeds at tt.
+The table below gives every row of the specification with its limit and the worst figure over the corners it is judged at. Every figure comes from one whole `signoff run` of each configuration in signoff/, made by `.ci/run` in a fresh clone with an empty HOME (the run of the commit before these figures were written in). In every whole-circuit bench the core and the booster are simulated from their extracted layout (capacitance only) and the VCO, the phase generator and the start-up block from their schematic, which the table calls "extracted core". Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 125 C, high passives) and ff_hot (1.95 V, 125 C, low passives); mismatch runs are 10 fixed seeds at tt.
 
 | row | limit | measured | corner | source | bench |
 |-----|-------|----------|--------|--------|-------|
-| VOUT at 200 uA, whole circuit, typical corner | at least 1.85 x VIN | 1.911 x VIN | tt | schematic | top |
-| VOUT at 200 uA, every corner | at least 1.85 x VIN | 1.903 x VIN | ss_hot | schematic | top |
-| VOUT at 200 uA with the extracted core | at least 1.85 x VIN | 1.903 x VIN on the schematic; 1.917 x VIN at tt with the extracted core | ss_hot; tt | schematic; extracted core | top |
-| output ripple at 200 uA with the extracted core | at most 40 mV | 28.2 mV on the schematic; 22.4 mV at tt with the extracted core | ff_hot; tt | schematic; extracted core | top |
-| power efficiency at 200 uA, logic included | at least 65 % | not measured; 70.0 % for the analog blocks alone | ff_hot | schematic | top |
-| clock error after calibration | at most 5 % | 2.01 % | tt | schematic | clock |
-| clock error after calibration, mismatch | at most 5 % | 1.80 % | tt, seed 9 | schematic | clock |
-| clock error before calibration (reported) | none | 9.90 %, 13.9 % over mismatch | ss_cold, tt seed 5 | schematic | clock |
-| enable to READY at full load | at most 30 us | 26.3 us | ss_cold | schematic | top |
-| enable to VOUT at 90 % at full load | at most 30 us | 5.6 us | ss_cold | schematic | top |
-| no-load supply current | at most 350 uA | 118 uA | tt | schematic | noload |
-| VOUT at 200 uA, stretch | at least 1.9 x VIN | 1.903 x VIN | ss_hot | schematic | top |
-| clock error after calibration, stretch | at most 3 % | 2.01 % | tt | schematic | clock |
-| power-up with EN tied to VIN, 2 us ramp | at most 30 us | 28.0 us | ss_cold | schematic | powerup |
-| clock error after a power-up calibration | at most 5 % | 1.30 % | ff_hot | schematic | powerup |
+| VOUT at 200 uA, whole circuit, typical corner | at least 1.85 x VIN | 1.914 x VIN | tt | extracted core | top |
+| VOUT at 200 uA, every corner | at least 1.85 x VIN | 1.906 x VIN | ss_hot | extracted core | top |
+| VOUT at 200 uA with the extracted core | at least 1.85 x VIN | 1.906 x VIN | ss_hot | extracted core | top |
+| output ripple at 200 uA with the extracted core | at most 40 mV | 26.6 mV | ff_hot | extracted core | top |
+| power efficiency at 200 uA, logic included | at least 65 % | not measured; 68.5 % for the analog blocks alone | ff_hot | extracted core | top |
+| clock error after calibration | at most 5 % | 1.64 % | ff_hot | schematic | clock |
+| clock error after calibration, mismatch | at most 5 % | 1.70 % | tt, sample 2 | schematic | clock |
+| clock error before calibration (reported) | none | 14.7 %, 11.6 % over mismatch | ff_hot, tt sample 1 | schematic | clock |
+| enable to READY at full load | at most 30 us | 25.5 us | tt | extracted core | top |
+| enable to VOUT at 90 % at full load | at most 30 us | 5.6 us | ss_cold | extracted core | top |
+| no-load supply current | at most 350 uA | 128 uA | tt | extracted core | noload |
+| VOUT at 200 uA, stretch | at least 1.9 x VIN | 1.906 x VIN | ss_hot | extracted core | top |
+| clock error after calibration, stretch | at most 3 % | 1.64 % | ff_hot | schematic | clock |
+| power-up with EN tied to VIN, 2 us ramp | at most 30 us | 27.6 us | ss_cold | extracted core | powerup |
+| clock error after a power-up calibration | at most 5 % | 1.79 % | ss_hot | extracted core | powerup |
 | model against transistors, VOUT | at most 30 mV | not built yet | | | model |
 | logic bench failures | 0 | 0 | | RTL, Icarus | logic |
 | unknown outputs after reset | 0 | 0 | | RTL, Icarus | reset |
 | flow violations and slack | 0, at least 0 ns | not built yet | | | flow |
 
-The project adds the rows below, which hold the design to the cases its design review found.
+The clock bench calibrates against a REFCLK of 25 % duty (100 ns high), and the whole-circuit benches against 50 %. The project adds the rows below, which hold the design to the cases its design reviews found.
 
 | row | limit | measured | corner | source | bench |
 |-----|-------|----------|--------|--------|-------|
-| PMOS junction forward bias from enable | at most 0.4 V | 0.319 V | ff_hot | schematic | top |
-| PMOS junction forward bias from the supply ramp | at most 0.4 V | 0.321 V | ff_hot | schematic | powerup |
-| VHIGH shortfall below the higher rail from enable | at most 0.2 V | 0.082 V | tt | schematic | top |
-| VHIGH shortfall below the higher rail from the supply ramp | at most 0.2 V | 0.143 V | ss_cold | schematic | powerup |
-| clock error three windows after VIN moves from 1.6 to 1.95 V | at most 5 % | 4.72 % | ss_hot | schematic | clockdrift |
-| READY before VIN moves in that bench | at least 0.5 us | 0.72 us | ss_cold | schematic | clockdrift |
+| PMOS junction forward bias from enable | at most 0.4 V | 0.324 V | ff_hot | extracted core | top |
+| PMOS junction forward bias from the supply ramp | at most 0.4 V | 0.330 V | ss_cold | extracted core | powerup |
+| VHIGH shortfall below the higher rail from enable | at most 0.2 V | 0.079 V | ff_hot | extracted core | top |
+| VHIGH shortfall below the higher rail from the supply ramp | at most 0.2 V | 0.078 V | ss_cold | extracted core | powerup |
+| n+ node below VSS from enable | at most 0.4 V | 0.272 V | ss_cold | extracted core | top |
+| n+ node below VSS from the supply ramp | at most 0.4 V | 0.372 V | tt | extracted core | powerup |
+| READY again after EN is taken low for 2 us and raised | at most 30 us | 25.6 us | tt | extracted core | top |
+| clock error after that second calibration | at most 5 % | 1.63 % | ff_hot | extracted core | top |
+| clock error after tracking VIN from 1.6 to 1.95 V (stretch 3 %) | at most 5 % | 2.20 % | tt | schematic | clockdrift |
+| clock error after tracking VIN from 1.95 to 1.6 V (stretch 3 %) | at most 5 % | 1.79 % | ss_hot | schematic | clockdrift |
+| READY before VIN moves in the drift bench | at least 0.5 us | 1.53 us | ss_hot | schematic | clockdrift |
+| selector switching point from VIN, and over mismatch | at most 50 mV | 22.8 mV, 28.6 mV | ff_hot, tt sample 2 | schematic | start |
+| VHIGH shortfall as VOUT crosses VIN, and over mismatch | at most 0.2 V | 0.091 V, 0.167 V | ss_hot, tt sample 2 | schematic | start |
+| power-on reset release, and over mismatch | 1.0 to 1.5 V | 1.18 to 1.32 V, 1.25 to 1.27 V | ff_hot to ss_cold, tt | schematic | start |
+| gap between MBN and MBS or MBP | at least 1 ns | 2.24 ns | ff_hot, VLOW high | schematic | phase |
+| overlap of MBN with MBS or MBP | 0 ns | 0 ns | every case | schematic | phase |
+| VCO at code 0, and over mismatch | at most 9.5 MHz | 7.76 MHz, 8.13 MHz | ff_hot, ff_hot sample 1 | schematic | trim |
+| VCO at code 31, and over mismatch | at least 10.5 MHz | 12.20 MHz, 11.59 MHz | ss_hot, ss_cold sample 3 | schematic | trim |
+| largest VCO step at code 0 and the carries, and over mismatch | at most 3.1 % | 2.99 %, 2.93 % | ss_hot, tt sample 8 | schematic | step |
+| smallest VCO step | at least 0.5 % | 1.71 % | ss_cold | schematic | step |
 
-Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. The whole CI run took 518 s of wall time on 8 cores and 3,525 s of CPU time (`.ci/run` in a fresh clone, measured with time), before the core was drawn; it has not been repeated since. One top run at tt took about 240 s of CPU time on the schematic core and 356 s with the extracted core, extraction included (`signoff sim signoff/shrydo.toml top --corner tt`, measured with time). The drawn core's own configuration (`signoff run signoff/shrydo_core.toml`: DRC, LVS, extraction, its row at three corners and its planted fault) took 402 s of wall time and 422 s of CPU time, most of it KLayout's DRC on one thread.
+The drawn blocks' own rows are in section 3. Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. That CI run took 1,903 s of wall time and 13,950 s of CPU time on 8 cores (`.ci/run` in a fresh clone with an empty HOME, measured with time), just over the 30-minute aim; most of it is the whole-circuit runs, because each top run with the 528 extracted MIM units takes about 16 minutes at full load. The three configurations run side by side, because the drawn blocks' DRC runs on one thread.
 
-## 3 Use
+## 3 Drawn blocks
 
-The two commands are:
+The core and the booster are drawn by one Magic Tcl script each under layout/, from the kit's device generators with no router, and `make layout` writes their GDS. Each has a configuration of kind analog of its own (DRC, LVS, its row at tt, ss_cold and ff_hot, and a planted fault), and the whole-circuit configuration simulates their capacitance-only extraction in every bench. The figures below come from `signoff run signoff/shrydo_core.toml` and `signoff run signoff/shrydo_boost.toml` in the same CI run.
 
-| command      | what it does |
-|--------------|--------------|
-| `make sim`   | builds the logic and runs the whole circuit from enable at tt through signoff, printing its figures |
+| block | outline | area | DRC | LVS | own row | planted fault |
+|-------|---------|------|-----|-----|---------|---------------|
+| shrydo_core | 1467.9 x 430.1 um | 0.631 mm2 | 0 errors | match | output resistance at 10 MHz and 200 uA, at most 763 ohm (ff_hot) against 800 ohm | one CFLY top plate left open, caught by LVS |
+| shrydo_boost | 120.7 x 59.4 um | 0.0072 mm2 | 0 errors | match | GTN at 1.907 to 1.932 x VIN, GTP swing 1.000 x VHIGH | CBA at a tenth of its size, caught by the GTN row |
+
+CFLY is 84 units of cap_mim_m3_1, 30 x 30 um each. The kit's mismatch model gives one unit a sigma of 0.016 %, and the 84 separate units together 0.0017 %, which moves the slow-switching output resistance by about 0.013 ohm, so CFLY's process corner (plus and minus 12 %), not its matching, sets its spread. The extracted bottom plate (BOT) carries 1135 fF to VSS and 1240 fF to every net but TOP, 0.81 % of CFLY's 152.7 pF at tt, against the 1.1 pF that the schematic estimated. The top plate carries 150 fF to every net but BOT (0.10 %), against 0.35 pF estimated. These figures come from the extracted netlist of the core's configuration (design notes, section 5.3). Magic's extraction also counts each unit's metal4 plate over its own metal3 plate, which the MIM model already holds, so the simulated CFLY reads about 4 % large; that stands in signoff/pending with the core's row rerun by hand without it.
+
+## 4 Records outside CI
+
+Runs too long for CI are make targets whose output is committed under doc/, failures too.
+
+| target | record | what it ran |
+|--------|--------|-------------|
+| `make crossings` | doc/crossings.rst | the VCO's trim, step, start-up and mode benches at the locked corners, six crossings and over mismatch; the whole circuit, the clock, the start-up block, the phase generator, the core and the booster at five crossings (ss at 1.95 V and -40 C; ff at 1.6 V and 125 C; ss at 1.6 V and -40 C with low passives; ff at 1.95 V and 125 C with high passives; ss at 1.95 V and 125 C with high passives) |
+| `make mismatch` | doc/top_mismatch.rst | five fixed-seed mismatch samples of the whole circuit from enable at tt |
+
+At the five crossings every binding row of the whole circuit, the core and the booster was met, except efficiency, which is not measured yet (doc/crossings.rst, extracted core and booster, outside CI). The lowest VOUT was 1.893 x VIN at ss, 1.6 V, -40 C with low passives, which misses the 1.9 x VIN stretch row there; the calibrated clock stayed within 1.84 % while the untrimmed clock was up to 24.8 % off; and over the locked corners, six crossings and mismatch the VCO ran code 0 at 9.15 MHz at most and code 31 at 11.27 MHz at least. The five mismatch samples of the whole circuit at tt gave VOUT of 1.913 to 1.915 x VIN, ripple of 22.2 to 23.1 mV, READY 25.49 to 25.52 us after EN, and n+ nodes down to 0.359 V below VSS (doc/top_mismatch.rst). The crossing runs predate the move of the clock bench to 25 % duty and ran it at 50 % with a separate 25 % case.
+
+## 5 Use
+
+The commands are listed in the table below.
+
+| command | what it does |
+|---------|--------------|
+| `make sim` | builds the logic and runs the whole circuit from enable at tt through signoff, printing its figures |
 | `make layout` | builds the GDS of every drawn block (build/gds/) from its Magic script in layout/ |
-| `make layout-image` | draws doc/shrydo_core_layout.png from the core's GDS with KLayout |
+| `make layout-image` | draws doc/shrydo_core_layout.png and doc/shrydo_boost_layout.png from the GDS with KLayout |
+| `make crossings`, `make mismatch` | the records of section 4 |
 | `make check` | builds the logic and the layouts, runs the unit tests of the bench measurements, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
 
 CI runs `.ci/run`, which checks for the tools below, installs pytest where it is missing, and runs `make check`.
 
-## 4 Tools
+## 6 Tools
 
 The project needs the tools in the table below, as installed on the chip machine.
 
@@ -89,18 +126,19 @@ The project needs the tools in the table below, as installed on the chip machine
 | Icarus Verilog 13 | the logic in d_cosim, the logic bench and the reset test |
 | SKY130 (sky130A under PDK_ROOT) | device models, and Magic's device generators for the layout |
 | Magic 8.3 | layout of the drawn blocks, in batch |
-| KLayout Python module ($PYTHON_EXE) | the layout picture |
+| KLayout Python module ($PYTHON_EXE) | the layout pictures |
 | Python 3 with pytest | tests of the bench measurements |
 
-## 5 Files
+## 7 Files
 
 | folder | contents |
 |--------|----------|
 | cells/ | shrydo_core, shrydo_boost, shrydo_phase, shrydo_vco (generated by shrydo_vco_gen.py), shrydo_start, the logic interface shrydo_logic, and the top level shrydo |
 | rtl/ | shrydo_cal and its d_cosim wrapper |
-| layout/ | Magic Tcl script of the drawn core |
-| benches/ | top, clock, clockdrift, noload and powerup decks, the core's output-resistance deck core_rout; block benches under benches/blocks/ |
+| layout/ | Magic Tcl scripts of the drawn core and booster |
+| benches/ | top, noload, powerup, clock, clockdrift, trim, step, start, phase, core_rout and boost_drive decks; block benches under benches/blocks/ |
 | tb/ | the logic bench and the reset test |
 | tests/ | tests of the bench measurements against behavioural stand-ins in tests/cases/, and planted faults in tests/faults/ |
-| signoff/ | the whole-circuit configuration, the drawn core's own configuration, the locked limits and the pending list |
-| doc/ | design notes, the design review and the core's layout picture with its script |
+| signoff/ | the whole-circuit configuration, the drawn blocks' own configurations, the locked limits and the pending list |
+| records/ | configurations of the records and the script that writes them |
+| doc/ | design notes, the design review, the records and the layout pictures with their script |
