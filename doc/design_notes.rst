@@ -41,7 +41,7 @@ When A2 falls, ML1's gate charge reaches LA while it is held by nothing, because
 
 1.9 Plates pulled towards a low VOUT at the first cycles
 --------------------------------------------------------
-At the first cycles after enable VOUT still sits a native threshold below VIN, and on the supply ramp VIN goes on rising after the reset releases. MTP, closing first at the start of phase 2, then pulled the floating pair towards VOUT until MBS closed. BOT reached -0.356 V at tt from enable and -0.411 V at ff_hot on the supply ramp, over the 0.4 V limit (signoff sim of top and powerup, schematic). The start-up block now gives VLOW, at VIN level, while its comparator sees VOUT below VIN. In that state the phase generator closes MTP as phase 1 ends, while MBN still holds BOT, and keeps MBN closed until P2 rises, so TOP settles towards VOUT with BOT held. Overlaps of MTN with MTP and of MBN with MTP are harmless there, because they only pass charge from VIN to the lower VOUT. The largest excursion below VSS became 0.265 V at ff_hot and 0.311 V at ss_cold on the ramp, and 0.17 to 0.27 V in 4 us runs from enable at tt, ss_cold and ff_hot. At ss_cold MTP's gate drive is only VIN at that time, so TOP has not fully settled when MBN opens.
+At the first cycles after enable VOUT still sits a native threshold below VIN, and on the supply ramp VIN goes on rising after the reset releases. MTP, closing first at the start of phase 2, then pulled the floating pair towards VOUT until MBS closed. BOT reached -0.356 V at tt from enable and -0.411 V at ff_hot on the supply ramp, over the 0.4 V limit (signoff sim of top and powerup, schematic). The start-up block now gives VLOW, at VIN level, while its comparator sees VOUT below VIN. In that state the phase generator closes MTP as phase 1 ends, while MBN still holds BOT, and keeps MBN closed until P2 rises, so TOP settles towards VOUT with BOT held. Overlaps of MTN with MTP and of MBN with MTP are harmless there, because they only pass charge from VIN to the lower VOUT. The largest excursion below VSS became 0.265 V at ff_hot and 0.311 V at ss_cold on the ramp, and 0.17 to 0.27 V in 4 us runs from enable at tt, ss_cold and ff_hot (schematic). With the core and the booster extracted, the last whole sign-off run gave 0.372 V at tt on the ramp and 0.272 V at ss_cold from enable. MTP's gate drive is only VIN at that time, so TOP has not fully settled when MBN opens, and the ramp case keeps the smallest margin.
 
 2 Start-up block
 ================
