@@ -2,7 +2,7 @@
 Shrydo design review
 ======================
 
-The plan was reviewed before any design work, again after four changes to it (the trim code tracks after READY, the reference synchroniser resets to 1, the start-up block forms RUN and gates the precharge with it, and MTP closes before MBP at the start of phase 2), and once more after two changes made while building (the first window waits for the fourth reference edge, and a small switch MBS beside MBP carries the transfers during SOFT). The first circuit was then read and run beyond the locked corners, four faults were found, and the changes that mend them were reviewed together with the floorplan of the core and the booster before either was drawn. Each review worked concrete cases through the plan by hand and reported only faults it could show. This file keeps the result. No requirement was eased for any finding.
+The plan was reviewed before any design work, again after four changes to it (the trim code tracks after READY, the reference synchroniser resets to 1, the start-up block forms RUN and gates the precharge with it, and MTP closes before MBP at the start of phase 2), and once more after two changes made while building (the first window waits for the fourth reference edge, and a small switch MBS beside MBP carries the transfers during SOFT). The first circuit was then read and run at conditions beyond the locked corners, four faults were found, and the changes that mend them were reviewed while they were being built, together with the floorplan of the core and the booster before either was drawn. Each review worked concrete cases through the plan by hand and reported only faults it could show. This file keeps the result. No requirement was eased for any finding.
 
 1 First review of the plan
 ==========================
@@ -204,7 +204,7 @@ The first circuit was read and run at conditions beyond the locked corners. The 
 6 Review of the changes
 =======================
 
-The changes that mend D1 to D4 were reviewed before they were built. The findings are listed in the table below.
+The changes that mend D1 to D4 were reviewed while their first cuts were being built, and every finding was taken into the design before it was kept. The findings are listed in the table below.
 
 .. list-table::
    :header-rows: 1
