@@ -7,7 +7,7 @@ Shrydo clock: VCO and calibration logic, phase generator as load
 .include ../cells/shrydo_phase.spice
 .include ../cells/shrydo_logic.spice
 
-* REFCLK runs at 25 % duty, shorter high than any VCO period at code 16;
+* REFCLK runs at 25 % duty, 100 ns high, about one VCO period at 10 MHz;
 * the whole-circuit benches calibrate against 50 %
 .param ten=0.5u tstop=31u duty=0.25
 
