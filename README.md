@@ -77,7 +77,7 @@ The clock bench calibrates against a REFCLK of 25 % duty (100 ns high), and the 
 | largest VCO step at code 0 and the carries, and over mismatch | at most 3.1 % | 2.99 %, 2.93 % | ss_hot, tt sample 8 | schematic | step |
 | smallest VCO step | at least 0.5 % | 1.71 % | ss_cold | schematic | step |
 
-The drawn blocks' own rows are in section 3. Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. That CI run took 1,903 s of wall time and 13,950 s of CPU time on 8 cores (`.ci/run` in a fresh clone with an empty HOME, measured with time), just over the 30-minute aim; most of it is the whole-circuit runs, because each top run with the 528 extracted MIM units takes about 16 minutes at full load. The three configurations run side by side, because the drawn blocks' DRC runs on one thread.
+The drawn blocks' own rows are in section 3. Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. That CI run took 1,903 s of wall time with other simulations sharing the machine. A repeat of `.ci/run` on the final commit, in a fresh clone with an empty HOME and the machine otherwise idle, took 1,553 s of wall time and 11,550 s of CPU time on 8 cores (measured with time) and ended as the first; most of it is the whole-circuit runs, because each top run with the 528 extracted MIM units takes 12 to 16 minutes. The three configurations run side by side, because the drawn blocks' DRC runs on one thread.
 
 ## 3 Drawn blocks
 
