@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------
+# command.py   decks and ngspice runs for the command benches
+# ----------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# blocks that signoff supplies through $SIGNOFF_NETLIST
+BLOCKS = ("shrydo_core", "shrydo_boost", "shrydo_phase", "shrydo_vco", "shrydo_start")
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|timestep too small|"
+                   r"could not find|unknown subckt|no such vector", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """The corner's header, netlist and run folder that signoff gives a command."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not pathlib.Path(os.environ[name]).is_file():
+            raise BenchError(f"{name} names a missing file: {os.environ[name]}")
+    return {
+        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+    }
+
+
+def top_level():
+    """The top level with the blocks' own includes left out, as signoff drops them."""
+    lines = []
+    for line in (ROOT / "cells" / "shrydo.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            name = words[1].removesuffix(".spice")
+            if name in BLOCKS:
+                continue
+            line = f".include {ROOT / 'cells' / words[1]}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def compose(title, env, body, top=False):
+    """A deck of the bench's own lines on the corner's header and netlist."""
+    parts = [title, f".include {env['header']}", f".include {env['netlist']}"]
+    if top:
+        parts.append(top_level())
+    parts.append(body.replace("$ROOT", str(ROOT)))
+    return "\n".join(parts) + "\n.end\n"
+
+
+def parse(text):
+    """Figures printed as 'name = number'; a later value of a name wins."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def run(deck, name, folder, timeout=1800):
+    """Run one deck in ngspice and return its printed figures."""
+    folder = pathlib.Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{name}: ngspice ran past {timeout} s") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if ERROR.search(line)]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}): "
+                         + "; ".join(bad[:3]))
+    return parse(result.stdout)
+
+
+def need(figures, *names, source=""):
+    """The named figures, or an error naming those that were not printed."""
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{source}: no figure for " + ", ".join(missing))
+    return [figures[name] for name in names]
