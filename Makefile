@@ -13,7 +13,7 @@ RTL      := rtl/shrydo_cal.sv
 
 LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: rtl logic reset layout layout-image sim test check crossings mismatch
+.PHONY: rtl logic reset layout layout-image sim test check crossings mismatch flow flow-figures
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -56,6 +56,31 @@ layout-image: doc/shrydo_core_layout.png doc/shrydo_boost_layout.png
 
 doc/%_layout.png: $(BUILD)/gds/%.gds doc/layout_image.py
 	$(KLAYOUT_PYTHON) doc/layout_image.py $< $@
+
+# ----------------------------------------------------------------------
+# OpenROAD flow of the calibration logic
+# ----------------------------------------------------------------------
+
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(abspath $(BUILD)/flow)
+FLOW_MAKE := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(FLOW_WORK) PDK_ROOT=$(PDK_ROOT)
+
+# Every run starts clean, so the layout and figures follow from the
+# committed sources alone
+flow:
+	rm -rf $(FLOW_WORK)
+	$(FLOW_MAKE) finish
+	for corner in slow fast; do \
+	    CORNER=$$corner FLOW_WORK=$(FLOW_WORK) sta -no_init -no_splash -exit flow/corner_sta.tcl \
+	        > $(FLOW_WORK)/sta_$$corner.rpt 2>&1 || exit 1; \
+	done
+	python3 flow/gates_spice.py $(FLOW_WORK)/results/sky130hd/shrydo_cal/base/6_final.v \
+	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
+	    $(FLOW_WORK)/shrydo_cal_gates.spice
+	python3 flow/flow_figures.py $(FLOW_WORK)
+
+flow-figures:
+	@python3 flow/flow_figures.py $(FLOW_WORK)
 
 # ----------------------------------------------------------------------
 # Whole circuit and checks
