@@ -94,7 +94,7 @@ test:
 
 # Every configuration runs whole and side by side, because the drawn
 # blocks' DRC runs on one thread; the pending list is printed either way
-check: rtl layout test
+check: rtl layout flow test
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config > $(BUILD)/$$(basename $$config .toml).check.log 2>&1 & \
