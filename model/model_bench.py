@@ -400,8 +400,8 @@ def simulate_drive(env, code, vout, frequency):
     return {
         "frequency": measured, "t_phase1": t1, "t_phase2": t2, "vin": vin, "vhigh": vhigh,
         "i_vout": -figures["i_vout"], "q_edge": q_edge,
-        "i_vin_direct": -(figures["i_vco"] + figures["i_phase"] + figures["i_boost"] + figures["i_start_vin"]),
-        "i_vco": -figures["i_vco"],
+        "i_vin_direct": figures["i_vco"] + figures["i_phase"] + figures["i_boost"] + figures["i_start_vin"],
+        "i_vco": figures["i_vco"],
         "gtn_high": figures["gtn_high"], "gbn_high": figures["gbn_high"], "gbp_low": figures["gbp_low"],
         "gbs_low": figures["gbs_low"], "gtp_low": figures["gtp_low"],
     }
@@ -452,17 +452,14 @@ def pump(drive, plates, resistances, rload):
         i_start_vout=1e-12, i_vin_direct=drive["i_vin_direct"])
 
 
-def main():
-    env = command.environment()
+def characterise(env):
+    """Block simulations at the corner and the model's operating point at 200 uA."""
     vdd = env["vdd"]
     rload = 1.85 * vdd / 200e-6
 
     # trim code that the search reaches on the VCO's own table
     frequencies, vco_currents = simulate_vco(env)
-    dnl = model.dnl_lsb(frequencies)
-    found = model.search(frequencies, "low")
-    reach = model.calibrated_range(frequencies)
-    code = found.code
+    code = model.search(frequencies, "low").code
 
     # first VOUT from the plates and the slow-switching limit alone
     vin = vdd
@@ -486,9 +483,25 @@ def main():
         if moved <= VOUT_MOVE or passes == 2:
             break
 
+    return {
+        "parameters": parameters, "output": output, "vout": vout, "seed": seed, "passes": passes,
+        "code": code, "frequencies": frequencies, "vco_currents": vco_currents, "plates": plates,
+        "drive": drive, "resistances": resistances, "rload": rload,
+    }
+
+
+def main():
+    env = command.environment()
+    result = characterise(env)
+    parameters, output, vout = result["parameters"], result["output"], result["vout"]
+    frequencies, code, plates = result["frequencies"], result["code"], result["plates"]
+    resistances, drive = result["resistances"], result["drive"]
+
+    dnl = model.dnl_lsb(frequencies)
+    reach = model.calibrated_range(frequencies)
     ripple = model.ripple(parameters, vout)
     power = model.efficiency(parameters, vout)
-    whole = simulate_whole(env, code, seed, rload)
+    whole = simulate_whole(env, code, result["seed"], result["rload"])
     sums, units = core_capacitors(env["netlist"])
 
     figures = [
@@ -514,7 +527,7 @@ def main():
         ("f_code0_mhz", frequencies[0] / 1e6),
         ("f_code31_mhz", frequencies[-1] / 1e6),
         ("cal_error_model_pct", reach.worst_error * 100),
-        ("cfly_pf", c_fly * 1e12),
+        ("cfly_pf", plates[0] * 1e12),
         ("ctop_pf", plates[1] * 1e12),
         ("cbot_pf", plates[2] * 1e12),
         ("cout_pf", plates[3] * 1e12),
@@ -532,8 +545,8 @@ def main():
         ("i_vhigh_ua", parameters.i_vhigh * 1e6),
         ("q_edge_pc", parameters.q_vhigh_edge * 1e12),
         ("i_vin_direct_ua", parameters.i_vin_direct * 1e6),
-        ("i_vco_ua", vco_currents[code] * 1e6),
-        ("passes", passes),
+        ("i_vco_ua", result["vco_currents"][code] * 1e6),
+        ("passes", result["passes"]),
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
