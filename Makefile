@@ -13,7 +13,7 @@ RTL      := rtl/shrydo_cal.sv
 
 LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: rtl logic reset layout layout-image sim test check crossings mismatch flow flow-figures
+.PHONY: rtl logic reset layout layout-image sim test check crossings mismatch flow flow-figures slow-ramp core-rc
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -121,6 +121,19 @@ crossings: rtl layout
 	  "signoff sim records/crossings.toml trim step clock start phase top --corner $(CROSSINGS) --samples 0 --out $(BUILD)/records/crossings" \
 	  "signoff sim records/core_crossings.toml core_rout --corner $(CROSSINGS) --out $(BUILD)/records/core" \
 	  "signoff sim records/boost_crossings.toml boost_drive --corner $(CROSSINGS) --out $(BUILD)/records/boost"
+
+# Power-up on a 40 us supply ramp at tt, written to doc/slow_ramp.rst
+slow-ramp: rtl layout
+	$(RECORD) doc/slow_ramp.rst "Shrydo power-up on a slow supply ramp" \
+	  "The run below repeats the powerup bench at tt with VIN ramped from zero in 40 us and EN tied to VIN (records/slow_ramp.toml), with the core and the booster extracted and the rest schematic. The reset releases near 1.4 V, so the first window is counted on a rising supply. A status of 1 means that a row below failed." \
+	  "signoff sim records/slow_ramp.toml powerup --corner tt --out $(BUILD)/records/slow_ramp"
+
+# The model bench on the core extracted with resistance, written to
+# doc/core_rc.rst
+core-rc: layout
+	$(RECORD) doc/core_rc.rst "Shrydo core extracted with resistance" \
+	  "The runs below repeat the model bench at the four locked corners with the core extracted with resistance and capacitance and the booster with capacitance (records/core_rc.toml). The whole circuit runs with the trim code held at the model's code. A status of 1 means that a row below failed." \
+	  "signoff sim records/core_rc.toml model --out $(BUILD)/records/core_rc"
 
 # Five fixed-seed samples of the whole circuit at tt, written to
 # doc/top_mismatch.rst

@@ -49,7 +49,8 @@ def top_level():
             name = words[1].removesuffix(".spice")
             if name in BLOCKS:
                 continue
-            line = f".include {ROOT / 'cells' / words[1]}"
+            # inlined, because d_cosim's path in it names $ROOT
+            line = (ROOT / "cells" / words[1]).read_text().replace("$ROOT", str(ROOT))
         lines.append(line)
     return "\n".join(lines)
 
@@ -61,6 +62,14 @@ def compose(title, env, body, top=False):
         parts.append(top_level())
     parts.append(body.replace("$ROOT", str(ROOT)))
     return "\n".join(parts) + "\n.end\n"
+
+
+def deck_body(name):
+    """Title and lines of a bench deck, without its cell includes and .end."""
+    deck = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    body = [line for line in deck[1:]
+            if not line.startswith(".include ../cells/") and line.strip().lower() != ".end"]
+    return deck[0], "\n".join(body)
 
 
 def parse(text):

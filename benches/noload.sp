@@ -19,7 +19,7 @@ CREADY ready 0 20f
 XDUT vin 0 vout en refclk ready shrydo
 
 .tran 0.2n {tstop} 0 1n
-.save v(vin) v(vout) v(ready) i(vsup) v(lev)
+.save v(vin) v(vout) v(ready) i(vsup) v(lev) v(xdut.clk) v(refclk) v(xdut.run)
 
 .control
 run
@@ -29,7 +29,12 @@ let t1 = tready + 3u
 let t2 = tready + 5u
 meas tran isup avg i(vsup) from=$&t1 to=$&t2
 meas tran vout_avg avg v(vout) from=$&t1 to=$&t2
-let iin_ua = -isup*1e6
-print iin_ua vout_avg
+let iin_analog_ua = -isup*1e6
+print iin_analog_ua vout_avg tready
+
+* clock, reference and supply for the logic's gate-level replay
+set wr_singlescale
+set wr_vecnames
+wrdata replay.txt v(xdut.clk) v(refclk) v(vin) v(xdut.run)
 .endc
 .end

@@ -52,6 +52,12 @@ meas tran tc2 when v(xdut.clk)=$&vmid rise=22 td=$&tb
 let f_cal_mhz = 20/(tc2 - tc1)/1e6
 let cal_error_pct = abs(f_cal_mhz/10 - 1)*100
 
+* clock over the last 2.2 us, after any tracking steps
+let tl = time[length(time) - 1] - 2.2u
+meas tran tl1 when v(xdut.clk)=$&vmid rise=1 td=$&tl
+meas tran tl2 when v(xdut.clk)=$&vmid rise=11 td=$&tl
+let late_error_pct = abs(10/(tl2 - tl1)/10e6 - 1)*100
+
 * PMOS sources and drains against their wells: every PMOS on VHIGH, and
 * MBP and MBS on VIN. The VIN-domain logic is driven inside its rails
 * and is not checked.
@@ -77,5 +83,6 @@ end
 let below_vss_v = vecmax(under)
 
 print start_us cal_error_pct f_cal_mhz fwd_bias_v vhigh_short_v below_vss_v
+print tready late_error_pct
 .endc
 .end

@@ -26,7 +26,7 @@ CREADY ready 0 20f
 XDUT vin 0 vout en refclk ready shrydo
 
 .tran 0.2n {tstop} 0 1n
-.save v(vin) v(vout) v(en) v(ready) i(vsup) v(lev)
+.save v(vin) v(vout) v(en) v(ready) i(vsup) v(lev) v(refclk)
 .save v(xdut.vhigh) v(xdut.xcore.top) v(xdut.xcore.bot) v(xdut.gtp) v(xdut.clk)
 + v(xdut.xboost.la) v(xdut.xboost.lb) v(xdut.xboost.lc) v(xdut.run) v(xdut.runb)
 + v(xdut.gtn) v(xdut.xboost.bb) v(xdut.xboost.da) v(xdut.xboost.db) v(xdut.xboost.a1b)

@@ -103,7 +103,7 @@ def test_top_without_ready_gives_no_figures(tmp_path):
 
 def test_noload_known_current(tmp_path):
     figures, _ = run_bench("noload", "fake_shrydo.spice", tmp_path, fake_iin="0.125m")
-    assert figures["iin_ua"] == pytest.approx(125.0, abs=0.01)
+    assert figures["iin_analog_ua"] == pytest.approx(125.0, abs=0.01)
 
 
 # ----------------------------------------------------------------------
@@ -117,6 +117,8 @@ def test_powerup_ready_last(tmp_path):
     assert figures["fwd_bias_v"] == pytest.approx(0.30, abs=1e-3)
     assert figures["vhigh_short_v"] == pytest.approx(0.12, abs=1e-3)
     assert figures["below_vss_v"] == pytest.approx(0.20, abs=1e-3)
+    # the fake clock runs at 9.8 MHz to the end of the run
+    assert figures["late_error_pct"] == pytest.approx(2.0, abs=0.01)
 
 
 def test_powerup_worst_junction_in_selector(tmp_path):

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import command        # noqa: E402
 import model_bench    # noqa: E402
+import replay         # noqa: E402
 import top            # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -39,7 +40,8 @@ def test_top_level_drops_the_blocks_only():
     assert ".subckt shrydo " in text
     for block in command.BLOCKS:
         assert f".include {block}.spice" not in text
-    assert str(ROOT / "cells" / "shrydo_logic.spice") in text
+    assert ".subckt shrydo_logic " in text
+    assert "$ROOT" not in text and str(ROOT / "build" / "rtl" / "shrydo_cal.vvp") in text
 
 
 def test_environment_fails_outside_signoff(monkeypatch):
@@ -60,8 +62,8 @@ def write_waveforms(path, rows, names=("time", "v(xdut.clk)", "v(refclk)", "v(vi
 def test_replay_window_cut_and_shifted(tmp_path):
     rows = [[t * 1e-7, 0.0, 0.0, 1.8, 1.8] for t in range(100)]
     write_waveforms(tmp_path / "replay.txt", rows)
-    names, read = top.read_waveforms(tmp_path / "replay.txt")
-    window = top.cut_window(names, read, 2e-6, 3e-6, "v(xdut.run)")
+    names, read = replay.read_waveforms(tmp_path / "replay.txt")
+    window = replay.cut_window(names, read, 2e-6, 3e-6, "v(xdut.run)")
     assert window[0][0] == pytest.approx(0.0, abs=1e-15)
     assert window[-1][0] == pytest.approx(1e-6)
     assert len(window) == 11
@@ -70,25 +72,25 @@ def test_replay_window_cut_and_shifted(tmp_path):
 def test_replay_window_fails_when_run_falls(tmp_path):
     rows = [[t * 1e-7, 0.0, 0.0, 1.8, 1.8 if t < 25 else 0.0] for t in range(100)]
     with pytest.raises(command.BenchError, match="RUN falls"):
-        top.cut_window(["time", "v(xdut.clk)", "v(refclk)", "v(vin)", "v(xdut.run)"], rows, 2e-6, 3e-6,
+        replay.cut_window(["time", "v(xdut.clk)", "v(refclk)", "v(vin)", "v(xdut.run)"], rows, 2e-6, 3e-6,
                        "v(xdut.run)")
 
 
 def test_replay_window_fails_past_the_run(tmp_path):
     rows = [[t * 1e-7, 0.0, 0.0, 1.8, 1.8] for t in range(20)]
     with pytest.raises(command.BenchError, match="does not cover"):
-        top.cut_window(["time", "a", "b", "c", "v(xdut.run)"], rows, 1e-6, 3e-6, "v(xdut.run)")
+        replay.cut_window(["time", "a", "b", "c", "v(xdut.run)"], rows, 1e-6, 3e-6, "v(xdut.run)")
 
 
 def test_waveform_file_missing_or_garbled(tmp_path):
     with pytest.raises(command.BenchError, match="was not written"):
-        top.read_waveforms(tmp_path / "none.txt")
+        replay.read_waveforms(tmp_path / "none.txt")
     (tmp_path / "bad.txt").write_text("time v(a)\n0 1\n1e-9\n")
     with pytest.raises(command.BenchError, match="columns"):
-        top.read_waveforms(tmp_path / "bad.txt")
+        replay.read_waveforms(tmp_path / "bad.txt")
     (tmp_path / "word.txt").write_text("time v(a)\n0 1\n1e-9 high\n")
     with pytest.raises(command.BenchError):
-        top.read_waveforms(tmp_path / "word.txt")
+        replay.read_waveforms(tmp_path / "word.txt")
 
 
 def test_efficiency_adds_logic_power_to_the_input():
@@ -104,7 +106,7 @@ def test_efficiency_adds_logic_power_to_the_input():
 def test_simplify_keeps_edges_and_drops_flat_runs():
     times = [i * 0.1e-9 for i in range(2001)]
     values = [1.8 if 500 <= i < 1000 else 0.0 for i in range(2001)]
-    points = top.simplify(times, values, 0.01)
+    points = replay.simplify(times, values, 0.01)
     assert len(points) < 10
     rise = [t for t, v in points if v == 1.8]
     assert min(rise) == pytest.approx(50e-9)
