@@ -65,9 +65,14 @@ FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := $(abspath $(BUILD)/flow)
 FLOW_MAKE := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(FLOW_WORK) PDK_ROOT=$(PDK_ROOT)
 
+FLOW_GATES := $(FLOW_WORK)/shrydo_cal_gates.spice
+
+flow: $(FLOW_GATES)
+
 # Every run starts clean, so the layout and figures follow from the
 # committed sources alone
-flow:
+$(FLOW_GATES): $(RTL) flow/config.mk flow/shrydo_cal.sdc flow/post_cts.tcl flow/corner_sta.tcl \
+               flow/gates_spice.py flow/flow_figures.py
 	rm -rf $(FLOW_WORK)
 	$(FLOW_MAKE) finish
 	for corner in slow fast; do \
@@ -76,8 +81,9 @@ flow:
 	done
 	python3 flow/gates_spice.py $(FLOW_WORK)/results/sky130hd/shrydo_cal/base/6_final.v \
 	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
-	    $(FLOW_WORK)/shrydo_cal_gates.spice
+	    $(FLOW_WORK)/shrydo_cal_gates.tmp
 	python3 flow/flow_figures.py $(FLOW_WORK)
+	mv $(FLOW_WORK)/shrydo_cal_gates.tmp $@
 
 flow-figures:
 	@python3 flow/flow_figures.py $(FLOW_WORK)

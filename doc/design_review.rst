@@ -2,7 +2,7 @@
 Shrydo design review
 ======================
 
-The plan was reviewed before any design work, again after four changes to it (the trim code tracks after READY, the reference synchroniser resets to 1, the start-up block forms RUN and gates the precharge with it, and MTP closes before MBP at the start of phase 2), and once more after two changes made while building (the first window waits for the fourth reference edge, and a small switch MBS beside MBP carries the transfers during SOFT). The first circuit was then read and run at conditions beyond the locked corners, four faults were found, and the changes that mend them were reviewed while they were being built, together with the floorplan of the core and the booster before either was drawn. Each review worked concrete cases through the plan by hand and reported only faults it could show. This file keeps the result. No requirement was eased for any finding.
+The plan was reviewed before any design work, again after four changes to it (the trim code tracks after READY, the reference synchroniser resets to 1, the start-up block forms RUN and gates the precharge with it, and MTP closes before MBP at the start of phase 2), and once more after two changes made while building (the first window waits for the fourth reference edge, and a small switch MBS beside MBP carries the transfers during SOFT). The plans of the Python model, its model bench, the logic's OpenROAD flow, the logic's supply current on standard cells, the last two planted faults and the records were reviewed before any of them was built (section 10). The first circuit was then read and run at conditions beyond the locked corners, four faults were found, and the changes that mend them were reviewed while they were being built, together with the floorplan of the core and the booster before either was drawn. Each review worked concrete cases through the plan by hand and reported only faults it could show. This file keeps the result. No requirement was eased for any finding.
 
 1 First review of the plan
 ==========================
@@ -352,3 +352,68 @@ No block contains a feedback amplifier, and no bias is self-referenced: every bi
    * - shrydo_cal
      - The tracking loop steps the code by one per decision within a band wider than the largest step, so it cannot oscillate.
      - logic bench DAC-step cases, which fail on any reversal; clock_drift and clock_drift_down at every corner.
+
+10 Review of the model, flow and logic-power plans
+=================================================
+
+The plan of the model of the doubler's losses, its bench, the flow of the calibration logic, the replay of the logic's gates for their supply current, the planted faults of the DAC and the search, and the records was reviewed by reading and hand calculation before any of it was built. One side check integrated an ideal switched-RC doubler over 150 cycles, which agreed with the plan's closed forms within 0.5 mV. The findings are listed in the table below. The search and tracking model, the capture of the DAC fault and the SDC's clocks were worked through and gave no finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The drive simulation needs the model's VOUT and the model needs the drive simulation, with no first value. VOUT sits 10 to 25 mV above MTN's boosted gate level, so where VHIGH is held decides whether MTN's 22 uA of gate drive comes from VOUT, worth 13 to 17 mV of VOUT.
+     - serious
+     - The first VOUT comes from the plates and the slow-switching limit alone. The drive and switch simulations are run again once if the model's VOUT then moves by more than 5 mV, and the bench prints the number of passes.
+     - model_vout at every corner; the model bench's figure passes (2 at tt).
+   * - M2
+     - The 6.2 pF that the extraction adds between the plates (74 fF under each unit) is counted nowhere if CFLY is built from the MIM units alone, 5 to 8 mV of VOUT. Filed as top-plate parasitic it would cost 57 to 86 mV. The switches' junctions are in the device models and not in the extracted capacitor list.
+     - serious
+     - CFLY, the top plate's and the bottom plate's capacitance and the output node's are measured by a small-signal run on the extracted core with every switch open (159.8, 0.32, 1.42 and 845.7 pF at tt). The extracted capacitor list is still read and printed beside them.
+     - model_vout at every corner; the model bench's cfly_pf and ctop_pf; test_core_capacitors on a made-up netlist with a TOP to BOT wire capacitance.
+   * - M3
+     - A gate-level replay of 3.5 us at 60 CPU s/us in top, the same gates again inside the model bench, and the DNL fault on the whole model bench at four corners push CI past 30 minutes.
+     - serious
+     - The model bench leaves the logic out and compares its efficiency with the whole run's analog efficiency. The replay drives the gates from piecewise-linear sources whose corner points are breakpoints, so a 5 ns maximum step keeps every edge (170 s a corner at tt). The DNL row, which the DAC fault aims at, runs at tt. The flow runs beside the layouts before sign-off.
+     - CI's wall time, given in the README.
+   * - M4
+     - The output-resistance formula tends to R1/D1 + 0.84 R2/D2 with finite COUT, not to R_FSL, so a test against the fast-switching limit fails.
+     - minor
+     - The model carries the exact steady state of the switched network with finite COUT, derived in its docstring.
+     - tests/test_model.py: both limits within 1 % and the exact piecewise solution within 1 % at three points.
+   * - M5
+     - The ripple counts the VHIGH charge twice, once in the load current and again as gate charge, 3.8 mV at ff_hot.
+     - minor
+     - The VOUT draw of the drive simulation is split into a steady part (its time-weighted median) and the charge above it, and only that charge is taken as the edge charge.
+     - tests/test_model.py ripple cases; ripple_model_mv against ripple_transistor_mv in the model bench.
+   * - M6
+     - The replayed gates start a search after their reset, so the figure is the current of the search logic, not the tracking logic. The no-load bench left the logic out altogether.
+     - minor
+     - The replay is measured after its first window has opened, while the counters run as they do after READY. Tracking differs only by one 10-bit addition per window. The no-load bench replays the gates too and adds their current.
+     - top.logic_ua and noload.logic_ua at the corners they run.
+   * - M7
+     - The reference-domain reset synchroniser adds up to 0.8 us to the start-up budget.
+     - minor
+     - None needed. The measured times already include it.
+     - startup_ready, powerup.
+   * - M8
+     - The DNL row runs without mismatch on identical units, so it sees only the curvature of frequency against bias.
+     - minor
+     - The DAC's mismatch is recorded over ten samples at three corners.
+     - doc/dac_mismatch.rst (make dac-mismatch); trim_step_mismatch on ten samples at tt.
+   * - M9
+     - The architecture's DAC fault (two units swapped between bits) leaves every bit's unit count unchanged and moves nothing.
+     - minor
+     - The DAC fault leaves one unit of bit 3 unconnected instead. The search fault is the architecture's logic fault.
+     - the faults check of ``signoff run``.
+   * - M10
+     - The datasheet plan gave no source for each figure and no area, and the architecture counts 523 MIM units where the core has 528.
+     - minor
+     - The datasheet's table gives each figure's source and run, and the area comes from the drawn layout.
+     - doc/datasheet.rst, sections 4 and 9.

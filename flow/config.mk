@@ -36,6 +36,14 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.60
 
+# Clock tree
+# The stock tree put x16 buffers and dummy leaf loads on 47 flip-flops,
+# and the gates then drew 13.8 uA at tt against 8.2 uA with x2 and x4
+# buffers alone (replay.py on a 10 MHz clock), for the same slack
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
+                  -root_buf sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load
+
 # Timing repair
 # The tree's latency is only known after CTS, so the stock repair there
 # is skipped and the SDC is read again with propagated clocks before
