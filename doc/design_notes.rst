@@ -385,3 +385,30 @@ In the first placement the A2 inverters sat in the MTN row, and A2B crossed to t
 6.5 Supply current of the wire
 ------------------------------
 In the booster's bench at tt the extracted layout draws 11.5 uA from VIN and 16.5 uA from VHIGH, against 8.7 and 13.5 uA for the schematic without wire loads. With every wiring capacitor removed from the extracted netlist the currents return to 8.8 and 13.9 uA, so the difference is the charging of the wire. Because VHIGH's charge comes from VOUT, it counts twice at VIN, and the booster's wire costs about 8 uA at VIN in all. In the top bench at tt the analog efficiency fell from 74.82 % with the booster's schematic to 73.11 % with its extracted layout, VOUT from 1.9094 to 1.9078 x VIN, and ripple rose from 23.48 to 23.70 mV (``signoff sim signoff/shrydo.toml top --corner tt``, with and without --schematic). Most of the wire is in the channel tracks and their risers, and a tighter routing of the VHIGH nets (LA, LB, LC and GTP) would recover the most per femtofarad.
+
+7 Model, flow and logic power
+=============================
+
+7.1 Gate-level logic too slow for the whole-circuit run
+-------------------------------------------------------
+The calibration logic synthesised on sky130hd has about 300 cells and 3,000 transistors. Alone in ngspice at a 1 ns maximum step it took 120 s for 2 us at tt (a 2 us transient on a 10 MHz clock, 2,611 time points, 9,204 iterations), about 60 CPU seconds per simulated microsecond, four to five times the rest of the whole circuit. Inside the 67 us top bench that would have cost over an hour a corner. The top and no-load benches became command benches that run the whole circuit as before with d_cosim driving the DAC, record CLK, REFCLK, VIN and RUN, and then run the flow's gate-level netlist in a second transient on the recorded clocks from READY + 1.8 us to READY + 5 us. Its supply current over the last 1.5 us is added to the input power.
+
+7.2 Clock edges smeared by the replay's time step
+-------------------------------------------------
+The first replay fed the recorded clocks through an XSPICE filesource. At a 1 ns maximum step the gates drew 5.47 uA at tt, but at 4 ns they drew 11.7 uA, because the filesource sets no breakpoints and the gates saw each 0.2 ns edge spread over a whole step, with crowbar current in every input stage. The clocks are now piecewise-linear sources built from the recorded waveform's corner points (Douglas-Peucker within 10 mV), whose breakpoints keep every edge. The same case then gave 5.58 uA at 1 ns and 5.55 uA at 5 ns, and the replay runs at a 5 ns maximum step.
+
+7.3 Clock tree of the logic
+---------------------------
+The stock clock tree synthesis built the 47 flip-flops' tree from clkbuf_16 cells and added dummy loads at its leaves to balance them (a bufinv_16 and two clkinv_4). The gates then drew 13.8 uA at tt in the replay on a 10 MHz clock. With the tree limited to clkbuf_2 and clkbuf_4 and no dummy loads (CTS_ARGS in flow/config.mk) they drew 8.2 uA, with the setup slack unchanged and the hold slack at 0.276 ns (slow) and 0.102 ns (fast), both positive.
+
+7.4 Trim code stepped wrongly in the VCO sweep
+----------------------------------------------
+The model bench's first sweep of the VCO through its 32 codes gave a table that was not monotonic (8.62 MHz at code 16, 10.54 MHz at code 30, 13.86 MHz at code 31). The piecewise-linear source of each code bit took its starting level from the wrong point of the previous step, so the bits did not follow the code. With the level carried over correctly the table rose smoothly from 7.24 to 13.86 MHz at tt, and a test of the code sources now checks both edges of bit 0.
+
+7.5 Code windows too short at the low codes
+-------------------------------------------
+The sweep first held each code for 1.5 us and counted eight periods from 0.6 us after the step. At code 0 (7.24 MHz at tt) eight periods took 1.10 us and ran past the window, so every code was reported as missing. Each code is now held for 1.6 us and six periods are counted from 0.5 us after the step, which fits down to 5.5 MHz.
+
+7.6 d_cosim's path lost in the command benches
+----------------------------------------------
+In the first run of the top bench as a command bench READY never rose, because the logic interface was included by path and its d_cosim model named $ROOT, which only signoff's deck handling replaces. ngspice reported that it could not open $root/build/rtl/shrydo_cal.vvp and the measures then failed, so the bench exited with an error. The command benches now inline the logic interface with the project's path put in.
