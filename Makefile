@@ -13,7 +13,8 @@ RTL      := rtl/shrydo_cal.sv
 
 LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: rtl logic reset layout layout-image sim test check crossings mismatch flow flow-figures
+.PHONY: rtl logic reset layout layout-image sim test check crossings mismatch flow flow-figures \
+        load-regulation datasheet
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -128,3 +129,39 @@ mismatch: rtl layout
 	$(RECORD) doc/top_mismatch.rst "Shrydo whole circuit over mismatch" \
 	  "The run below repeats the top bench at tt with five fixed-seed mismatch samples (records/top_mismatch.toml), with the core and the booster extracted. The efficiency row has no figure until the logic's supply current is simulated, so the run exits with status 1." \
 	  "signoff sim records/top_mismatch.toml top --corner tt --out $(BUILD)/records/top_mismatch"
+
+# Model load sweep at the locked corners, with whole-circuit points at tt
+# and ff_hot and the ripple record at tt, written to
+# doc/load_regulation.rst. The CSVs are gathered even when a corner
+# fails, and the target then exits with status 1.
+JOBS     ?= 3
+LOAD_RUN := $(BUILD)/records/load_regulation
+
+load-regulation: layout
+	@status=0; \
+	$(RECORD) doc/load_regulation.rst "Shrydo load regulation and ripple spectrum" \
+	  "The run below characterises the model from block simulations at each locked corner (records/load_regulation.toml, model/load_sweep.py), with the core and the booster extracted, and evaluates it from 0 to 400 uA in 25 uA steps. At tt and ff_hot the whole circuit is also run with the trim code held at 0, 100, 200 and 400 uA, its load resistor sized as 1.85 VIN / I and its VOUT started from the model's value. At tt the model's output over 20,000 cycles, with the trim code stepping as tracking does, is taken to its spectrum. Every efficiency leaves out the calibration logic. The spectrum is the model's deterministic ripple and holds no noise, because ngspice has no periodic noise analysis." \
+	  "signoff sim records/load_regulation.toml load_sweep --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) --out $(LOAD_RUN)" \
+	  || status=1; \
+	python3 records/gather_load.py $(LOAD_RUN)/spec/load_sweep doc/load_regulation.csv doc/ripple_spectrum.csv \
+	  || status=1; \
+	exit $$status
+
+# ----------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------
+
+STARTUP_RUN := $(BUILD)/records/startup
+REPLAY      := $(STARTUP_RUN)/spec/top/tt/replay.txt
+
+# The start-up run takes about 20 CPU minutes, so it is made only when
+# its waveform is missing. doc/calibration_sweep.csv comes from
+# `make calsweep` and is never made here.
+datasheet: rtl layout
+	python3 -m pip install --quiet matplotlib
+	@if [ ! -f $(REPLAY) ]; then \
+	    test -f $(FLOW_WORK)/shrydo_cal_gates.spice || $(MAKE) flow || exit 1; \
+	    signoff sim signoff/shrydo.toml top --corner tt --out $(STARTUP_RUN) \
+	        || echo "datasheet: the start-up run exited with status $$?" >&2; \
+	fi
+	python3 doc/plots.py --replay $(REPLAY) --out doc

@@ -103,10 +103,11 @@ let reenable_error_pct = abs(20/(tc2 - tc1)/10e6 - 1)*100
 print vout_ratio ripple_mv efficiency_analog_pct ready_us settle_us fwd_bias_v vhigh_short_v
 print below_vss_v reenable_ready_us reenable_error_pct
 
-* clock, reference and supply for the logic's gate-level replay
+* clock, reference and supply for the logic's gate-level replay, with
+* VOUT and READY for the start-up plot
 print tready pout pin
 set wr_singlescale
 set wr_vecnames
-wrdata replay.txt v(xdut.clk) v(refclk) v(vin) v(xdut.run)
+wrdata replay.txt v(xdut.clk) v(refclk) v(vin) v(xdut.run) v(vout) v(ready)
 .endc
 .end
