@@ -145,20 +145,17 @@ mismatch: rtl layout
 
 # Model load sweep at the locked corners, with whole-circuit points at tt
 # and ff_hot and the ripple record at tt, written to
-# doc/load_regulation.rst. The CSVs are gathered even when a corner
-# fails, and the target then exits with status 1.
+# doc/load_regulation.rst. The CSVs are gathered into doc/ even when a
+# corner fails.
 JOBS     ?= 3
 LOAD_RUN := $(BUILD)/records/load_regulation
 
 load-regulation: layout
-	@status=0; \
 	$(RECORD) doc/load_regulation.rst "Shrydo load regulation and ripple spectrum" \
-	  "The run below characterises the model from block simulations at each locked corner (records/load_regulation.toml, model/load_sweep.py), with the core and the booster extracted, and evaluates it from 0 to 400 uA in 25 uA steps. At tt and ff_hot the whole circuit is also run with the trim code held at 0, 100, 200 and 400 uA, its load resistor sized as 1.85 VIN / I and its VOUT started from the model's value. At tt the model's output over 20,000 cycles, with the trim code stepping as tracking does, is taken to its spectrum. Every efficiency leaves out the calibration logic. The spectrum is the model's deterministic ripple and holds no noise, because ngspice has no periodic noise analysis." \
-	  "signoff sim records/load_regulation.toml load_sweep --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) --out $(LOAD_RUN)" \
-	  || status=1; \
-	python3 records/gather_load.py $(LOAD_RUN)/spec/load_sweep doc/load_regulation.csv doc/ripple_spectrum.csv \
-	  || status=1; \
-	exit $$status
+	  "The first run characterises the model from block simulations at each locked corner (records/load_regulation.toml, model/load_sweep.py), with the core and the booster extracted and the other blocks schematic, and evaluates it from 0 to 400 uA in 25 uA steps. At tt and ff_hot the whole circuit is also run with the trim code held at 0, 100, 200 and 400 uA, its load resistor sized as 1.85 VIN / I and its VOUT started from the model's value at that resistor. At tt the model's output at 200 uA over 20,000 cycles is taken to its spectrum, with the trim code held where tracking rests on one code and stepped at each tracking decision where it hunts. Every efficiency leaves out the calibration logic. The spectrum is the model's deterministic ripple and holds no noise, because ngspice has no periodic noise analysis. The second run gathers the CSVs into doc/load_regulation.csv and doc/ripple_spectrum.csv and compares the model with the whole circuit, and the third prints the tracking and spectrum figures at tt." \
+	  "signoff sim records/load_regulation.toml load_sweep -j $(JOBS) --out $(LOAD_RUN)" \
+	  "python3 records/gather_load.py $(LOAD_RUN)/spec/load_sweep doc/load_regulation.csv doc/ripple_spectrum.csv" \
+	  "grep -h -e ^note: -e ^track_ -e ^record_ -e ^line_ $(LOAD_RUN)/spec/load_sweep/tt/command.log"
 
 # ----------------------------------------------------------------------
 # Datasheet plots

@@ -120,7 +120,7 @@ def load_regulation(pyplot, doc):
 
     top.plot([], [], "o", color="0.3", markerfacecolor="none", label="whole circuit")
     top.set_ylabel("VOUT (V)")
-    top.legend(fontsize=7, ncol=5, loc="lower left")
+    bottom.legend(*top.get_legend_handles_labels(), fontsize=7, ncol=2, loc="lower right")
     top.grid(alpha=0.3)
     bottom.set_ylabel("efficiency (%)")
     bottom.set_xlabel("load current (uA)")
@@ -128,7 +128,7 @@ def load_regulation(pyplot, doc):
     bottom.grid(alpha=0.3)
     top.set_title("VOUT and efficiency against load", fontsize=10)
     save(pyplot, fig, doc / "load_regulation.png",
-         "lines: model, circles: extracted core on transistors; logic excluded; make load-regulation")
+         "lines: model, circles: whole circuit with extracted core and booster; logic excluded; make load-regulation")
 
     measured_corners = [corner for corner in CORNERS
                         if any(row["corner"] == corner and row["source"] == "transistors" for row in rows)]
@@ -165,7 +165,8 @@ def ripple_spectrum(pyplot, doc):
     save(pyplot, fig, doc / "ripple_spectrum.png",
          "model, deterministic ripple, no noise; make load-regulation")
     return (f"Spectrum of the model's output ripple at 200 uA and {corners[0]} over 20,000 pump cycles, "
-            "with the trim code stepping as tracking does, each band's largest line shown. The model is "
+            "each band's largest line shown. The trim code is held where tracking rests on one code and "
+            "stepped at each decision where it hunts (doc/load_regulation.rst gives which). The model is "
             "characterised from block simulations with the extracted core and booster. It is "
             "deterministic ripple and holds no noise. "
             "Run: make load-regulation (records/load_regulation.toml), doc/ripple_spectrum.csv.")

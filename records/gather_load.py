@@ -49,6 +49,28 @@ def gather(folder, name, columns, corners=CORNERS):
     return rows, missing
 
 
+def comparison(rows):
+    """Model against transistors at each whole-circuit load, from gathered rows.
+
+    Each entry is (corner, load, model VOUT, transistor VOUT, difference
+    in mV, model ripple, transistor ripple, model and transistor
+    efficiency), the model at the bench's own resistor.
+    """
+    points = {}
+    for row in rows:
+        corner, load, source = row[0], float(row[1]), row[2]
+        if source in ("model_bench_resistor", "transistors"):
+            points.setdefault((corner, load), {})[source] = [float(value) for value in row[5:]]
+    table = []
+    for (corner, load), pair in points.items():
+        if len(pair) != 2:
+            raise ValueError(f"{corner} at {load:g} uA has no {'transistors' if 'model_bench_resistor' in pair else 'model'} row")
+        model, measured = pair["model_bench_resistor"], pair["transistors"]
+        table.append((corner, load, model[0], measured[0], (model[0] - measured[0]) * 1e3,
+                      model[2], measured[2], model[3], measured[3]))
+    return table
+
+
 def write(path, columns, rows):
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
@@ -73,6 +95,18 @@ def main():
         write(sweep_out, SWEEP, sweep)
     if spectrum:
         write(spectrum_out, SPECTRUM, spectrum)
+
+    # comparison table for the record
+    try:
+        table = comparison(sweep)
+    except ValueError as error:
+        print(f"gather_load: {error}", file=sys.stderr)
+        table, status = [], 1
+    if table:
+        print("corner   load   VOUT model  VOUT trans.  diff   ripple model  ripple trans.  eff. model  eff. trans.")
+        print("         (uA)   (V)         (V)          (mV)   (mV)          (mV)           (%)         (%)")
+        for entry in table:
+            print("{:<8} {:>4.0f}   {:<11.4f} {:<12.4f} {:>+5.2f}  {:<13.2f} {:<14.2f} {:<11.2f} {:.2f}".format(*entry))
     for name, missing in (("load_regulation.csv", sweep_missing), ("ripple_spectrum.csv", spectrum_missing)):
         if missing:
             print(f"gather_load: no {name} at {', '.join(missing)}", file=sys.stderr)

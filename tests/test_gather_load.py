@@ -69,3 +69,23 @@ def test_garbled_csv_raises(tmp_path, text):
     (tmp_path / "tt" / "load_regulation.csv").write_text(text)
     with pytest.raises(ValueError):
         gather_load.gather(tmp_path, "load_regulation.csv", gather_load.SWEEP, corners=("tt",))
+
+
+def test_comparison_known_answer(tmp_path):
+    sweep_file(tmp_path, "tt", [
+        (200.0, "model", 16650.0, 200.0, 3.4465, 1.9147, 20.3, 73.1),
+        (200.0, "model_bench_resistor", 16650.0, 207.0, 3.4465, 1.9153, 20.33, 73.10),
+        (200.0, "transistors", 16650.0, 206.9, 3.4460, 1.9150, 22.55, 72.61),
+    ])
+    rows, _ = gather_load.gather(tmp_path, "load_regulation.csv", gather_load.SWEEP, corners=("tt",))
+    [entry] = gather_load.comparison(rows)
+    assert entry[:2] == ("tt", 200.0)
+    assert entry[2:4] == (3.4465, 3.446)
+    assert entry[4] == pytest.approx(0.5)
+    assert entry[5:] == (20.33, 22.55, 73.1, 72.61)
+
+
+def test_comparison_needs_both_sources():
+    rows = [["tt", "200", "transistors", "16650", "206.9", "3.446", "1.915", "22.55", "72.61"]]
+    with pytest.raises(ValueError, match="no model row"):
+        gather_load.comparison(rows)

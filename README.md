@@ -98,8 +98,11 @@ Runs too long for CI are make targets whose output is committed under doc/, fail
 |--------|--------|-------------|
 | `make crossings` | doc/crossings.rst | the VCO's trim, step, start-up and mode benches at the locked corners, six crossings and over mismatch; the whole circuit, the clock, the start-up block, the phase generator, the core and the booster at five crossings (ss at 1.95 V and -40 C; ff at 1.6 V and 125 C; ss at 1.6 V and -40 C with low passives; ff at 1.95 V and 125 C with high passives; ss at 1.95 V and 125 C with high passives) |
 | `make mismatch` | doc/top_mismatch.rst | five fixed-seed mismatch samples of the whole circuit from enable at tt |
+| `make load-regulation` | doc/load_regulation.rst, with doc/load_regulation.csv and doc/ripple_spectrum.csv | the model from 0 to 400 uA at the locked corners, the whole circuit with the trim held at 0, 100, 200 and 400 uA at tt and ff_hot, and the spectrum of the model's ripple over 20,000 cycles at tt |
 
 At the five crossings every binding row of the whole circuit, the core and the booster was met, except efficiency, which is not measured yet (doc/crossings.rst, extracted core and booster, outside CI). The lowest VOUT was 1.893 x VIN at ss, 1.6 V, -40 C with low passives, which misses the 1.9 x VIN stretch row there; the calibrated clock stayed within 1.84 % while the untrimmed clock was up to 24.8 % off; and over the locked corners, six crossings and mismatch the VCO ran code 0 at 9.15 MHz at most and code 31 at 11.27 MHz at least. The five mismatch samples of the whole circuit at tt gave VOUT of 1.913 to 1.915 x VIN, ripple of 22.2 to 23.1 mV, READY 25.49 to 25.52 us after EN, and n+ nodes down to 0.359 V below VSS (doc/top_mismatch.rst). The crossing runs predate the move of the clock bench to 25 % duty and ran it at 50 % with a separate 25 % case.
+
+The load-regulation record (doc/load_regulation.rst, outside CI) holds the model characterised at each locked corner with the core and the booster extracted. At 200 uA its VOUT is 1.910 to 1.918 x VIN and its ripple 15.7 to 22.9 mV, and at 400 uA VOUT falls to 1.829 x VIN at ss_hot. The whole circuit with the trim held, run at 0, 100, 200 and 400 uA at tt and ff_hot, agrees with the model within 2.4 mV on VOUT and 0.8 points on efficiency (logic excluded in both). The model's ripple is low by 4.5 mV at no load and by 0.2 to 3.5 mV under load. At tt tracking rests on code 14, so the 20,000-cycle ripple record holds that code throughout and carries no tracking sidebands. Its spectrum has 7.25 mV at the pump frequency (10.19 MHz) and 3.21 mV at the second harmonic. It is the model's deterministic ripple, because ngspice has no periodic noise analysis.
 
 ## 5 Use
 
@@ -110,7 +113,8 @@ The commands are listed in the table below.
 | `make sim` | builds the logic and runs the whole circuit from enable at tt through signoff, printing its figures |
 | `make layout` | builds the GDS of every drawn block (build/gds/) from its Magic script in layout/ |
 | `make layout-image` | draws doc/shrydo_core_layout.png and doc/shrydo_boost_layout.png from the GDS with KLayout |
-| `make crossings`, `make mismatch` | the records of section 4 |
+| `make crossings`, `make mismatch`, `make load-regulation` | the records of section 4 |
+| `make datasheet` | installs matplotlib and draws the plots listed in doc/figures.rst from the records, running the whole circuit at tt first when its start-up waveform is missing |
 | `make check` | builds the logic and the layouts, runs the unit tests of the bench measurements, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
 
 CI runs `.ci/run`, which checks for the tools below, installs pytest where it is missing, and runs `make check`.
@@ -141,4 +145,4 @@ The project needs the tools in the table below, as installed on the chip machine
 | tests/ | tests of the bench measurements against behavioural stand-ins in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the whole-circuit configuration, the drawn blocks' own configurations, the locked limits and the pending list |
 | records/ | configurations of the records and the script that writes them |
-| doc/ | design notes, the design review, the records and the layout pictures with their script |
+| doc/ | design notes, the design review, the records, the layout pictures and the datasheet plots with their scripts |
