@@ -26,6 +26,11 @@ class PlotError(RuntimeError):
     pass
 
 
+def listing(names):
+    names = list(names)
+    return " and ".join(names) if len(names) < 3 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 # ----------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------
@@ -83,8 +88,9 @@ def read_waveforms(path, names, remedy):
 # Drawing
 # ----------------------------------------------------------------------
 
-def figure(pyplot, rows=1):
-    return pyplot.subplots(rows, 1, figsize=SIZE, dpi=DPI, sharex=True, squeeze=False)
+def figure(pyplot, rows=1, heights=None):
+    return pyplot.subplots(rows, 1, figsize=SIZE, dpi=DPI, sharex=True, squeeze=False,
+                           gridspec_kw={"height_ratios": heights} if heights else None)
 
 
 def save(pyplot, fig, path, source):
@@ -132,9 +138,9 @@ def load_regulation(pyplot, doc):
 
     measured_corners = [corner for corner in CORNERS
                         if any(row["corner"] == corner and row["source"] == "transistors" for row in rows)]
-    return (f"VOUT and efficiency against load current at {', '.join(corners)}. The lines are the model, "
+    return (f"VOUT and efficiency against load current at {listing(corners)}. The lines are the model, "
             "characterised at each corner from block simulations with the extracted core and booster. "
-            f"The circles are whole-circuit runs with the trim code held at {', '.join(measured_corners) or 'no corner'}, "
+            f"The circles are whole-circuit runs with the trim code held at {listing(measured_corners) or 'no corner'}, "
             f"on {WHOLE_CIRCUIT}. Efficiency leaves out the calibration logic. "
             "Run: make load-regulation (records/load_regulation.toml), doc/load_regulation.csv.")
 
@@ -202,6 +208,7 @@ def calibration_sweep(pyplot, doc):
 def startup(pyplot, doc, replay):
     remedy = "run make datasheet, which makes the start-up run when it is missing"
     time, vout, ready, vin = read_waveforms(replay, ("time", "v(vout)", "v(ready)", "v(vin)"), remedy)
+    # EN rises at ten of benches/top.sp and falls again at toff
     enable = 0.5e-6
     stop = 31e-6
 
@@ -211,7 +218,7 @@ def startup(pyplot, doc, replay):
         raise PlotError(f"{pathlib.Path(replay).name} ends before {stop * 1e6:.0f} us")
     shifted = [(time[index] - enable) * 1e6 for index in kept]
 
-    fig, axes = figure(pyplot, 2)
+    fig, axes = figure(pyplot, 2, heights=(3, 1))
     top, bottom = axes[0][0], axes[1][0]
     top.plot(shifted, [vout[index] for index in kept], color="tab:blue", linewidth=0.8)
     top.set_ylabel("VOUT (V)")

@@ -102,7 +102,9 @@ Runs too long for CI are make targets whose output is committed under doc/, fail
 
 At the five crossings every binding row of the whole circuit, the core and the booster was met, except efficiency, which is not measured yet (doc/crossings.rst, extracted core and booster, outside CI). The lowest VOUT was 1.893 x VIN at ss, 1.6 V, -40 C with low passives, which misses the 1.9 x VIN stretch row there; the calibrated clock stayed within 1.84 % while the untrimmed clock was up to 24.8 % off; and over the locked corners, six crossings and mismatch the VCO ran code 0 at 9.15 MHz at most and code 31 at 11.27 MHz at least. The five mismatch samples of the whole circuit at tt gave VOUT of 1.913 to 1.915 x VIN, ripple of 22.2 to 23.1 mV, READY 25.49 to 25.52 us after EN, and n+ nodes down to 0.359 V below VSS (doc/top_mismatch.rst). The crossing runs predate the move of the clock bench to 25 % duty and ran it at 50 % with a separate 25 % case.
 
-The load-regulation record (doc/load_regulation.rst, outside CI) holds the model characterised at each locked corner with the core and the booster extracted. At 200 uA its VOUT is 1.910 to 1.918 x VIN and its ripple 15.7 to 22.9 mV, and at 400 uA VOUT falls to 1.829 x VIN at ss_hot. The whole circuit with the trim held, run at 0, 100, 200 and 400 uA at tt and ff_hot, agrees with the model within 2.4 mV on VOUT and 0.8 points on efficiency (logic excluded in both). The model's ripple is low by 4.5 mV at no load and by 0.2 to 3.5 mV under load. At tt tracking rests on code 14, so the 20,000-cycle ripple record holds that code throughout and carries no tracking sidebands. Its spectrum has 7.25 mV at the pump frequency (10.19 MHz) and 3.21 mV at the second harmonic. It is the model's deterministic ripple, because ngspice has no periodic noise analysis.
+The load-regulation record (doc/load_regulation.rst, outside CI) holds the model characterised at each locked corner with the core and the booster extracted. At 200 uA its VOUT is 1.910 to 1.918 x VIN and its ripple 15.7 to 22.9 mV, and at 400 uA VOUT falls to 1.829 x VIN at ss_hot. The whole circuit with the trim held, run at 0, 100, 200 and 400 uA at tt and ff_hot, agrees with the model within 2.4 mV on VOUT and 0.8 points on efficiency (logic excluded in both). The model's ripple is low by 4.5 to 5.0 mV at no load and by 0.2 to 3.5 mV under load. At tt tracking rests on code 14, so the 20,000-cycle ripple record holds that code throughout and carries no tracking sidebands. Its spectrum has 7.25 mV at the pump frequency (10.19 MHz) and 3.21 mV at the second harmonic. It is the model's deterministic ripple, because ngspice has no periodic noise analysis.
+
+`make datasheet` draws doc/load_regulation.png, doc/ripple_spectrum.png and doc/startup.png, with their captions in doc/figures.rst. The start-up plot comes from one run of `signoff sim signoff/shrydo.toml top --corner tt` (extracted core and booster), which gave READY 25.5 us after EN. doc/calibration_sweep.png is drawn only from the doc/calibration_sweep.csv that `make calsweep` writes, so the target fails until that file exists.
 
 ## 5 Use
 
