@@ -13,7 +13,8 @@ RTL      := rtl/shrydo_cal.sv
 
 LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: rtl logic reset layout layout-image sim test check crossings mismatch flow flow-figures slow-ramp core-rc
+.PHONY: rtl logic reset layout layout-image sim test check crossings mismatch flow flow-figures slow-ramp core-rc \
+        load-regulation datasheet
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -147,3 +148,36 @@ mismatch: rtl layout
 	$(RECORD) doc/top_mismatch.rst "Shrydo whole circuit over mismatch" \
 	  "The run below repeats the top bench at tt with five fixed-seed mismatch samples (records/top_mismatch.toml), with the core and the booster extracted. The efficiency row has no figure until the logic's supply current is simulated, so the run exits with status 1." \
 	  "signoff sim records/top_mismatch.toml top --corner tt --out $(BUILD)/records/top_mismatch"
+
+# Model load sweep at the locked corners, with whole-circuit points at tt
+# and ff_hot and the ripple record at tt, written to
+# doc/load_regulation.rst. The CSVs are gathered into doc/ even when a
+# corner fails.
+JOBS     ?= 3
+LOAD_RUN := $(BUILD)/records/load_regulation
+
+load-regulation: layout
+	$(RECORD) doc/load_regulation.rst "Shrydo load regulation and ripple spectrum" \
+	  "The first run characterises the model from block simulations at each locked corner (records/load_regulation.toml, model/load_sweep.py), with the core and the booster extracted and the other blocks schematic, and evaluates it from 0 to 400 uA in 25 uA steps. At tt and ff_hot the whole circuit is also run with the trim code held at 0, 100, 200 and 400 uA, its load resistor sized as 1.85 VIN / I and its VOUT started from the model's value at that resistor. At tt the model's output at 200 uA over 20,000 cycles is taken to its spectrum, with the trim code held where tracking rests on one code and stepped at each tracking decision where it hunts. Every efficiency leaves out the calibration logic. The spectrum is the model's deterministic ripple and holds no noise, because ngspice has no periodic noise analysis. The second run gathers the CSVs into doc/load_regulation.csv and doc/ripple_spectrum.csv and compares the model with the whole circuit, and the third prints the tracking and spectrum figures at tt." \
+	  "signoff sim records/load_regulation.toml load_sweep -j $(JOBS) --out $(LOAD_RUN)" \
+	  "python3 records/gather_load.py $(LOAD_RUN)/spec/load_sweep doc/load_regulation.csv doc/ripple_spectrum.csv" \
+	  "grep -h -e ^note: -e ^track_ -e ^record_ -e ^line_ $(LOAD_RUN)/spec/load_sweep/tt/command.log"
+
+# ----------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------
+
+STARTUP_RUN := $(BUILD)/records/startup
+REPLAY      := $(STARTUP_RUN)/spec/top/tt/replay.txt
+
+# The start-up run takes about 20 CPU minutes, so it is made only when
+# its waveform is missing. doc/calibration_sweep.csv comes from
+# `make calsweep` and is never made here.
+datasheet: rtl layout
+	python3 -m pip install --quiet matplotlib
+	@if [ ! -f $(REPLAY) ]; then \
+	    test -f $(FLOW_WORK)/shrydo_cal_gates.spice || $(MAKE) flow || exit 1; \
+	    signoff sim signoff/shrydo.toml top --corner tt --out $(STARTUP_RUN) \
+	        || echo "datasheet: the start-up run exited with status $$?" >&2; \
+	fi
+	python3 doc/plots.py --replay $(REPLAY) --out doc
