@@ -65,6 +65,8 @@ let fwd = v(xdut.xcore.bot) - v(vin)
 foreach node xdut.xcore.top vout vin xdut.gtp xdut.xboost.la xdut.xboost.lb xdut.xboost.lc xdut.xstart.diode_vin xdut.xstart.compare xdut.xstart.hyst_up xdut.xstart.compare_b xdut.xstart.compare_buf xdut.xstart.compare_buf_b xdut.xstart.vout_sel xdut.xstart.gate_vin xdut.xstart.gate_vout xdut.xstart.power_ok xdut.run xdut.runb
   let fnode = v($node) - v(xdut.vhigh)
   let fwd = fwd + (fnode - fwd)*(fnode gt fwd)
+  let fmax = vecmax(fnode)
+  echo "forward bias at $node: $&fmax V"
 end
 let fwd_bias_v = vecmax(fwd)
 

@@ -115,6 +115,8 @@ CT0 t0 0 2f
 CSOFT soft 0 2f
 CREADY ready 0 2f
 
+* KLU took the replay at tt from 198 to 124 s with the same current
+.options klu
 .tran 0.2n {stop} 0 5n
 .save i(vlogic) v(ready)
 
