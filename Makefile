@@ -13,7 +13,7 @@ RTL      := rtl/shrydo_cal.sv
 
 LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: rtl logic reset layout layout-image sim test check crossings mismatch flow flow-figures
+.PHONY: rtl logic reset layout layout-image sim test check crossings mismatch calsweep dac-mismatch flow flow-figures
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -128,3 +128,19 @@ mismatch: rtl layout
 	$(RECORD) doc/top_mismatch.rst "Shrydo whole circuit over mismatch" \
 	  "The run below repeats the top bench at tt with five fixed-seed mismatch samples (records/top_mismatch.toml), with the core and the booster extracted. The efficiency row has no figure until the logic's supply current is simulated, so the run exits with status 1." \
 	  "signoff sim records/top_mismatch.toml top --corner tt --out $(BUILD)/records/top_mismatch"
+
+# The VCO's code table at tt over temperature and supply, written to
+# doc/calibration_sweep.rst, and its figures gathered for the datasheet
+# plot. Three cores keep room for other runs on the machine.
+calsweep:
+	$(RECORD) doc/calibration_sweep.rst "Shrydo calibrated clock over temperature and supply" \
+	  "Run 1 steps the VCO's schematic through all 32 trim codes in one ngspice run at each corner of records/calsweep.toml (tt, typical passives, -40, 0, 27, 85 and 125 C, 1.6, 1.8 and 1.95 V). The frequencies are the schematic's. The calibrated code and errors come from the Python model's five-window search and tracking (model/shrydo_model.py) applied to that table, and the calibrated error is the worst final code that any rounding of the window counts can reach. The untrimmed error is that of code 16. Run 2 gathers the figures of run 1 from its run folders into doc/calibration_sweep.csv." \
+	  "signoff sim records/calsweep.toml vco -j 3 --out $(BUILD)/records/calsweep" \
+	  "python3 records/gather_sweep.py records/calsweep.toml $(BUILD)/records/calsweep doc/calibration_sweep.csv"
+
+# Ten fixed-seed samples of the VCO's code table at tt, ff_hot and
+# ss_hot, written to doc/dac_mismatch.rst
+dac-mismatch:
+	$(RECORD) doc/dac_mismatch.rst "Shrydo trim DAC over mismatch" \
+	  "The run below steps the VCO's schematic through all 32 trim codes with ten fixed-seed mismatch samples at each of tt (1.8 V, 27 C), ff_hot (1.95 V, 125 C, low passives) and ss_hot (1.6 V, 125 C, high passives), from records/dac_mismatch.toml. DNL and steps are those of the schematic's frequency table, and the calibrated figures printed beside them come from the Python model's search on that table." \
+	  "signoff sim records/dac_mismatch.toml vco -j 3 --out $(BUILD)/records/dac_mismatch"
