@@ -184,11 +184,17 @@ let code = 0
 while code < {codes}
   let from = {first} + code*{hold} + {settle}
   let to = {first} + (code + 1)*{hold}
+  meas tran isup avg i(vsup) from=$&from to=$&to
   let ta = 0
   let tb = 0
   meas tran ta when v(clk)=$&vmid rise=1 td=$&from
+* ngspice places a crossing that falls on td itself up to a step early,
+* so the window is started 10 ns later and measured again
+  if ta lt from
+    let from = from + 10e-9
+    meas tran ta when v(clk)=$&vmid rise=1 td=$&from
+  end
   meas tran tb when v(clk)=$&vmid rise={periods_plus} td=$&from
-  meas tran isup avg i(vsup) from=$&from to=$&to
   if ta gt from and tb gt ta and tb lt to
     let f = {periods}/(tb - ta)
     let i = -isup
