@@ -9,7 +9,7 @@ Run 1 steps the VCO's schematic through all 32 trim codes in one ngspice run at 
 1 Run 1
 -------
 
-The command below exited with status 1.
+The command below exited with status 0.
 
 .. code-block:: none
 
@@ -27,21 +27,20 @@ The command below exited with status 1.
    vco tt_85c_1v80: f_code0_mhz=7.046, f_code16_mhz=10.388, f_code31_mhz=13.616, uncal_error_pct=3.878, cal_code=15, cal_error_pct=1.778, track_error_pct=1.778, vco_dnl_lsb=0.045104, vco_step_max_pct=2.9126, vco_step_min_pct=1.6271, i_vco_ua=11.883
    vco tt_85c_1v95: f_code0_mhz=7.2851, f_code16_mhz=10.71, f_code31_mhz=14.013, uncal_error_pct=7.099, cal_code=13, cal_error_pct=1.5344, track_error_pct=0.642, vco_dnl_lsb=0.086483, vco_step_max_pct=2.9081, vco_step_min_pct=1.5597, i_vco_ua=13.951
    vco tt_125c_1v60: f_code0_mhz=6.5958, f_code16_mhz=9.8065, f_code31_mhz=12.923, uncal_error_pct=-1.9351, cal_code=17, cal_error_pct=1.9351, track_error_pct=0.117, vco_dnl_lsb=0.041594, vco_step_max_pct=2.9824, vco_step_min_pct=1.6175, i_vco_ua=9.9998
-   vco tt_125c_1v80: the command of bench vco exited with 1: vco: vco: no clock at code 30; see build/records/calsweep/spec/vco/tt_125c_1v80/command.log
+   vco tt_125c_1v80: f_code0_mhz=6.8836, f_code16_mhz=10.186, f_code31_mhz=13.378, uncal_error_pct=1.864, cal_code=16, cal_error_pct=1.864, track_error_pct=1.864, vco_dnl_lsb=0.046855, vco_step_max_pct=2.9517, vco_step_min_pct=1.594, i_vco_ua=12.755
    vco tt_125c_1v95: f_code0_mhz=7.1039, f_code16_mhz=10.478, f_code31_mhz=13.748, uncal_error_pct=4.783, cal_code=14, cal_error_pct=1.6248, track_error_pct=0.521, vco_dnl_lsb=0.072159, vco_step_max_pct=2.8893, vco_step_min_pct=1.6452, i_vco_ua=14.903
-   row cal_error, not measured: 1 of 15 runs gave no value: at tt_125c_1v80, the command of bench vco exited with 1: vco: vco: no clock at code 30; see build/records/calsweep/spec/vco/tt_125c_1v80/command.log
-   row cal_error_stretch, not measured: 1 of 15 runs gave no value: at tt_125c_1v80, the command of bench vco exited with 1: vco: vco: no clock at code 30; see build/records/calsweep/spec/vco/tt_125c_1v80/command.log
-   row dnl, not measured: 1 of 15 runs gave no value: at tt_125c_1v80, the command of bench vco exited with 1: vco: vco: no clock at code 30; see build/records/calsweep/spec/vco/tt_125c_1v80/command.log
-   row uncal_error, not measured: 1 of 15 runs gave no value: at tt_125c_1v80, the command of bench vco exited with 1: vco: vco: no clock at code 30; see build/records/calsweep/spec/vco/tt_125c_1v80/command.log
+   row cal_error, met on the schematic: 2.039 % (at most 5) at tt_m40c_1v60; 15 values from 1.0913 to 2.039
+   row cal_error_stretch, met on the schematic: 2.039 % (at most 3) at tt_m40c_1v60; 15 values from 1.0913 to 2.039
+   row dnl, met on the schematic: 0.0864825 LSB (at most 0.5) at tt_85c_1v95; 15 values from 0.025134 to 0.086483
+   row uncal_error, measured on the schematic: 2.039 % (no limit) at tt_m40c_1v60; 15 values from -1.9351 to 12.96
    Not a sign-off. Schematic of shrydo_vco; runs in build/records/calsweep/spec
 
 2 Run 2
 -------
 
-The command below exited with status 1.
+The command below exited with status 0.
 
 .. code-block:: none
 
    $ python3 records/gather_sweep.py records/calsweep.toml build/records/calsweep doc/calibration_sweep.csv
-   doc/calibration_sweep.csv: 14 of 15 points
-   no figures at tt_125c_1v80: build/records/calsweep/spec/vco/tt_125c_1v80/command.log: no figure for f_code16_mhz, uncal_error_pct, cal_code, cal_error_pct, track_error_pct, vco_dnl_lsb
+   doc/calibration_sweep.csv: 15 of 15 points
