@@ -350,7 +350,9 @@ def simulate_plates(env, vin, vout):
 
 
 def simulate_vco(env):
-    first, hold, settle, periods = 2.0e-6, 1.6e-6, 0.5e-6, 6
+    # Each code is held 1.8 us so that seven edges after the 0.5 us settle
+    # still fit at 5.5 MHz, the slowest code 0 seen over mismatch
+    first, hold, settle, periods = 2.0e-6, 1.8e-6, 0.5e-6, 6
     body = VCO.format(vdd=env["vdd"], code_sources=code_sources(0, env["vdd"], (first, hold)),
                       stop=f"{first + CODES * hold:.4e}", codes=CODES, first=first, hold=hold,
                       settle=settle, periods=periods, periods_plus=periods + 1)

@@ -98,8 +98,12 @@ Runs too long for CI are make targets whose output is committed under doc/, fail
 |--------|--------|-------------|
 | `make crossings` | doc/crossings.rst | the VCO's trim, step, start-up and mode benches at the locked corners, six crossings and over mismatch; the whole circuit, the clock, the start-up block, the phase generator, the core and the booster at five crossings (ss at 1.95 V and -40 C; ff at 1.6 V and 125 C; ss at 1.6 V and -40 C with low passives; ff at 1.95 V and 125 C with high passives; ss at 1.95 V and 125 C with high passives) |
 | `make mismatch` | doc/top_mismatch.rst | five fixed-seed mismatch samples of the whole circuit from enable at tt |
+| `make calsweep` | doc/calibration_sweep.rst, doc/calibration_sweep.csv | the VCO stepped through its 32 codes at tt over -40, 0, 27, 85 and 125 C and 1.6, 1.8 and 1.95 V, with the model's search and tracking worked out on each code table |
+| `make dac-mismatch` | doc/dac_mismatch.rst | the same VCO bench with ten fixed-seed mismatch samples at tt, ff_hot and ss_hot |
 
 At the five crossings every binding row of the whole circuit, the core and the booster was met, except efficiency, which is not measured yet (doc/crossings.rst, extracted core and booster, outside CI). The lowest VOUT was 1.893 x VIN at ss, 1.6 V, -40 C with low passives, which misses the 1.9 x VIN stretch row there; the calibrated clock stayed within 1.84 % while the untrimmed clock was up to 24.8 % off; and over the locked corners, six crossings and mismatch the VCO ran code 0 at 9.15 MHz at most and code 31 at 11.27 MHz at least. The five mismatch samples of the whole circuit at tt gave VOUT of 1.913 to 1.915 x VIN, ripple of 22.2 to 23.1 mV, READY 25.49 to 25.52 us after EN, and n+ nodes down to 0.359 V below VSS (doc/top_mismatch.rst). The crossing runs predate the move of the clock bench to 25 % duty and ran it at 50 % with a separate 25 % case.
+
+Over temperature and supply at tt, the model's search on the schematic's code table left the clock within 2.04 % of 10 MHz at every point, against an untrimmed error at code 16 of -1.94 to 12.96 %, and the largest DNL was 0.086 LSB (doc/calibration_sweep.rst). Over ten fixed-seed mismatch samples the largest DNL was 0.172 LSB at tt and the largest step over all 31 codes was 3.03 % at ff_hot (doc/dac_mismatch.rst). Two of the ten ss_hot samples gave no figures, because their code 0 ran too slowly for seven clock edges to fit in the 1.6 us that each code was then held. The other eight reached 0.139 LSB and a step of 3.09 %, read from that run's folders, as the record prints only the failure for ss_hot. Each code is now held 1.8 us, and neither record has been run again since that change.
 
 ## 5 Use
 
@@ -110,7 +114,7 @@ The commands are listed in the table below.
 | `make sim` | builds the logic and runs the whole circuit from enable at tt through signoff, printing its figures |
 | `make layout` | builds the GDS of every drawn block (build/gds/) from its Magic script in layout/ |
 | `make layout-image` | draws doc/shrydo_core_layout.png and doc/shrydo_boost_layout.png from the GDS with KLayout |
-| `make crossings`, `make mismatch` | the records of section 4 |
+| `make crossings`, `make mismatch`, `make calsweep`, `make dac-mismatch` | the records of section 4 |
 | `make check` | builds the logic and the layouts, runs the unit tests of the bench measurements, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
 
 CI runs `.ci/run`, which checks for the tools below, installs pytest where it is missing, and runs `make check`.
@@ -140,5 +144,5 @@ The project needs the tools in the table below, as installed on the chip machine
 | tb/ | the logic bench and the reset test |
 | tests/ | tests of the bench measurements against behavioural stand-ins in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the whole-circuit configuration, the drawn blocks' own configurations, the locked limits and the pending list |
-| records/ | configurations of the records and the script that writes them |
+| records/ | configurations of the records and the scripts that write them and gather the sweep's figures |
 | doc/ | design notes, the design review, the records and the layout pictures with their script |
