@@ -184,11 +184,17 @@ let code = 0
 while code < {codes}
   let from = {first} + code*{hold} + {settle}
   let to = {first} + (code + 1)*{hold}
+  meas tran isup avg i(vsup) from=$&from to=$&to
   let ta = 0
   let tb = 0
   meas tran ta when v(clk)=$&vmid rise=1 td=$&from
+* ngspice places a crossing that falls on td itself up to a step early,
+* so the window is started 10 ns later and measured again
+  if ta lt from
+    let from = from + 10e-9
+    meas tran ta when v(clk)=$&vmid rise=1 td=$&from
+  end
   meas tran tb when v(clk)=$&vmid rise={periods_plus} td=$&from
-  meas tran isup avg i(vsup) from=$&from to=$&to
   if ta gt from and tb gt ta and tb lt to
     let f = {periods}/(tb - ta)
     let i = -isup
@@ -344,7 +350,9 @@ def simulate_plates(env, vin, vout):
 
 
 def simulate_vco(env):
-    first, hold, settle, periods = 2.0e-6, 1.6e-6, 0.5e-6, 6
+    # Each code is held 1.8 us so that seven edges after the 0.5 us settle
+    # still fit at 5.5 MHz, the slowest code 0 seen over mismatch
+    first, hold, settle, periods = 2.0e-6, 1.8e-6, 0.5e-6, 6
     body = VCO.format(vdd=env["vdd"], code_sources=code_sources(0, env["vdd"], (first, hold)),
                       stop=f"{first + CODES * hold:.4e}", codes=CODES, first=first, hold=hold,
                       settle=settle, periods=periods, periods_plus=periods + 1)
