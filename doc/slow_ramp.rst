@@ -9,7 +9,7 @@ The run below repeats the powerup bench at tt with VIN ramped from zero in 40 us
 1 Run 1
 -------
 
-The command below exited with status 0.
+The command below exited with status 1.
 
 .. code-block:: none
 
@@ -24,4 +24,5 @@ The command below exited with status 0.
    row slow_ramp_ready, measured on the schematic: 53.18901 us (no limit) at tt tramp=40u tstop=90u
    row slow_ramp_clock, met on the schematic: 0.3482828 % (at most 5) at tt tramp=40u tstop=90u
    row slow_ramp_tracked, met on the schematic: 0.3219601 % (at most 5) at tt tramp=40u tstop=90u
+   row slow_ramp_junction, missed on the schematic: 0.502303 V (at most 0.4) at tt tramp=40u tstop=90u
    Not a sign-off. Schematic of shrydo_start, shrydo_vco, shrydo_phase; runs in build/records/slow_ramp/spec

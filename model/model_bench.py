@@ -37,6 +37,8 @@ def core_capacitors(netlist):
         words = line.split()
         if not words:
             continue
+        # an extraction with resistance splits a net into NET__* pieces
+        words[1:3] = [word.split("__")[0] for word in words[1:3]]
         if "sky130_fd_pr__cap_mim_m3_1" in words:
             nodes = {words[1].lower(), words[2].lower()}
             if nodes == {"top", "bot"}:

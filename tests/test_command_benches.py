@@ -135,6 +135,15 @@ def test_core_capacitors_from_a_netlist():
     assert sums["bot_other"] == pytest.approx(1.2e-12 + 20e-15)
 
 
+def test_core_capacitors_with_net_pieces(tmp_path):
+    text = (CASES / "core_extracted.spice").read_text()
+    text = text.replace("X0 top bot", "X0 top__label0xt7 bot__label2xt1").replace("Cw4 VSS bot", "Cw4 VSS__label4xt2 bot__label2xt3")
+    (tmp_path / "rc.spice").write_text(text)
+    sums, units = model_bench.core_capacitors(tmp_path / "rc.spice")
+    assert units == {"cfly": 3, "cout": 2}
+    assert sums["bot_other"] == pytest.approx(1.2e-12 + 20e-15)
+
+
 def test_core_capacitors_missing_core(tmp_path):
     (tmp_path / "x.spice").write_text(".subckt other a b\n.ends\n")
     with pytest.raises(command.BenchError, match="no shrydo_core"):
