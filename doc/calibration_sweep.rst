@@ -14,25 +14,25 @@ The command below exited with status 0.
 .. code-block:: none
 
    $ signoff sim records/calsweep.toml vco -j 3 --out build/records/calsweep
-   vco tt_m40c_1v60: f_code0_mhz=6.9762, f_code16_mhz=10.204, f_code31_mhz=13.275, uncal_error_pct=2.039, cal_code=16, cal_error_pct=2.039, track_error_pct=2.039, vco_dnl_lsb=0.025134, vco_step_max_pct=2.8719, vco_step_min_pct=1.5817, i_vco_ua=7.3474
-   vco tt_m40c_1v80: f_code0_mhz=7.3707, f_code16_mhz=10.74, f_code31_mhz=13.953, uncal_error_pct=7.398, cal_code=13, cal_error_pct=1.0913, track_error_pct=1.029, vco_dnl_lsb=0.043678, vco_step_max_pct=2.8324, vco_step_min_pct=1.5402, i_vco_ua=9.4425
-   vco tt_m40c_1v95: f_code0_mhz=7.7688, f_code16_mhz=11.296, f_code31_mhz=14.644, uncal_error_pct=12.96, cal_code=11, cal_error_pct=1.869, track_error_pct=1.869, vco_dnl_lsb=0.053768, vco_step_max_pct=2.8261, vco_step_min_pct=1.5612, i_vco_ua=11.502
-   vco tt_0c_1v60: f_code0_mhz=6.9112, f_code16_mhz=10.137, f_code31_mhz=13.227, uncal_error_pct=1.368, cal_code=16, cal_error_pct=1.368, track_error_pct=1.368, vco_dnl_lsb=0.031643, vco_step_max_pct=2.8946, vco_step_min_pct=1.5633, i_vco_ua=7.8551
-   vco tt_0c_1v80: f_code0_mhz=7.3084, f_code16_mhz=10.682, f_code31_mhz=13.906, uncal_error_pct=6.822, cal_code=13, cal_error_pct=1.6829, track_error_pct=0.408, vco_dnl_lsb=0.059566, vco_step_max_pct=2.8542, vco_step_min_pct=1.5667, i_vco_ua=10.165
-   vco tt_0c_1v95: f_code0_mhz=7.6302, f_code16_mhz=11.138, f_code31_mhz=14.49, uncal_error_pct=11.381, cal_code=11, cal_error_pct=1.8437, track_error_pct=0.36, vco_dnl_lsb=0.053845, vco_step_max_pct=2.8233, vco_step_min_pct=1.5764, i_vco_ua=12.236
-   vco tt_27c_1v60: f_code0_mhz=6.8836, f_code16_mhz=10.12, f_code31_mhz=13.231, uncal_error_pct=1.204, cal_code=16, cal_error_pct=1.204, track_error_pct=1.204, vco_dnl_lsb=0.051008, vco_step_max_pct=2.897, vco_step_min_pct=1.5746, i_vco_ua=8.2617
-   vco tt_27c_1v80: f_code0_mhz=7.2393, f_code16_mhz=10.619, f_code31_mhz=13.858, uncal_error_pct=6.189, cal_code=14, cal_error_pct=1.93, track_error_pct=1.93, vco_dnl_lsb=0.038779, vco_step_max_pct=2.9033, vco_step_min_pct=1.5893, i_vco_ua=10.781
-   vco tt_27c_1v95: f_code0_mhz=7.5185, f_code16_mhz=11.007, f_code31_mhz=14.354, uncal_error_pct=10.072, cal_code=12, cal_error_pct=1.288, track_error_pct=1.288, vco_dnl_lsb=0.053109, vco_step_max_pct=2.8785, vco_step_min_pct=1.5954, i_vco_ua=12.857
-   vco tt_85c_1v60: f_code0_mhz=6.7408, f_code16_mhz=9.9845, f_code31_mhz=13.12, uncal_error_pct=-0.1548, cal_code=17, cal_error_pct=1.866, track_error_pct=1.866, vco_dnl_lsb=0.045831, vco_step_max_pct=2.9555, vco_step_min_pct=1.607, i_vco_ua=9.3503
-   vco tt_85c_1v80: f_code0_mhz=7.046, f_code16_mhz=10.388, f_code31_mhz=13.616, uncal_error_pct=3.878, cal_code=15, cal_error_pct=1.778, track_error_pct=1.778, vco_dnl_lsb=0.045104, vco_step_max_pct=2.9126, vco_step_min_pct=1.6271, i_vco_ua=11.883
-   vco tt_85c_1v95: f_code0_mhz=7.2851, f_code16_mhz=10.71, f_code31_mhz=14.013, uncal_error_pct=7.099, cal_code=13, cal_error_pct=1.5344, track_error_pct=0.642, vco_dnl_lsb=0.086483, vco_step_max_pct=2.9081, vco_step_min_pct=1.5597, i_vco_ua=13.951
-   vco tt_125c_1v60: f_code0_mhz=6.5958, f_code16_mhz=9.8065, f_code31_mhz=12.923, uncal_error_pct=-1.9351, cal_code=17, cal_error_pct=1.9351, track_error_pct=0.117, vco_dnl_lsb=0.041594, vco_step_max_pct=2.9824, vco_step_min_pct=1.6175, i_vco_ua=9.9998
-   vco tt_125c_1v80: f_code0_mhz=6.8836, f_code16_mhz=10.186, f_code31_mhz=13.378, uncal_error_pct=1.864, cal_code=16, cal_error_pct=1.864, track_error_pct=1.864, vco_dnl_lsb=0.046855, vco_step_max_pct=2.9517, vco_step_min_pct=1.594, i_vco_ua=12.755
-   vco tt_125c_1v95: f_code0_mhz=7.1039, f_code16_mhz=10.478, f_code31_mhz=13.748, uncal_error_pct=4.783, cal_code=14, cal_error_pct=1.6248, track_error_pct=0.521, vco_dnl_lsb=0.072159, vco_step_max_pct=2.8893, vco_step_min_pct=1.6452, i_vco_ua=14.903
-   row cal_error, met on the schematic: 2.039 % (at most 5) at tt_m40c_1v60; 15 values from 1.0913 to 2.039
-   row cal_error_stretch, met on the schematic: 2.039 % (at most 3) at tt_m40c_1v60; 15 values from 1.0913 to 2.039
-   row dnl, met on the schematic: 0.0864825 LSB (at most 0.5) at tt_85c_1v95; 15 values from 0.025134 to 0.086483
-   row uncal_error, measured on the schematic: 2.039 % (no limit) at tt_m40c_1v60; 15 values from -1.9351 to 12.96
+   vco tt_m40c_1v60: f_code0_mhz=6.9762, f_code16_mhz=10.202, f_code31_mhz=13.277, uncal_error_pct=2.018, cal_code=16, cal_error_pct=2.028, track_error_pct=2.018, vco_dnl_lsb=0.028285, vco_step_max_pct=2.8782, vco_step_min_pct=1.5857, i_vco_ua=7.344
+   vco tt_m40c_1v80: f_code0_mhz=7.3707, f_code16_mhz=10.738, f_code31_mhz=13.951, uncal_error_pct=7.379, cal_code=13, cal_error_pct=1.0946, track_error_pct=1.024, vco_dnl_lsb=0.039739, vco_step_max_pct=2.8236, vco_step_min_pct=1.5469, i_vco_ua=9.503
+   vco tt_m40c_1v95: f_code0_mhz=7.7688, f_code16_mhz=11.289, f_code31_mhz=14.643, uncal_error_pct=12.886, cal_code=11, cal_error_pct=1.866, track_error_pct=1.866, vco_dnl_lsb=0.032636, vco_step_max_pct=2.83, vco_step_min_pct=1.5591, i_vco_ua=11.497
+   vco tt_0c_1v60: f_code0_mhz=6.9112, f_code16_mhz=10.137, f_code31_mhz=13.23, uncal_error_pct=1.368, cal_code=16, cal_error_pct=1.368, track_error_pct=1.368, vco_dnl_lsb=0.030287, vco_step_max_pct=2.8834, vco_step_min_pct=1.6028, i_vco_ua=7.8601
+   vco tt_0c_1v80: f_code0_mhz=7.3084, f_code16_mhz=10.681, f_code31_mhz=13.907, uncal_error_pct=6.815, cal_code=13, cal_error_pct=1.678, track_error_pct=0.455, vco_dnl_lsb=0.037795, vco_step_max_pct=2.8538, vco_step_min_pct=1.5762, i_vco_ua=10.162
+   vco tt_0c_1v95: f_code0_mhz=7.6302, f_code16_mhz=11.137, f_code31_mhz=14.49, uncal_error_pct=11.373, cal_code=11, cal_error_pct=1.8421, track_error_pct=0.385, vco_dnl_lsb=0.055715, vco_step_max_pct=2.806, vco_step_min_pct=1.5503, i_vco_ua=12.319
+   vco tt_27c_1v60: f_code0_mhz=6.8836, f_code16_mhz=10.119, f_code31_mhz=13.232, uncal_error_pct=1.194, cal_code=16, cal_error_pct=1.194, track_error_pct=1.194, vco_dnl_lsb=0.04163, vco_step_max_pct=2.9024, vco_step_min_pct=1.6078, i_vco_ua=8.2552
+   vco tt_27c_1v80: f_code0_mhz=7.2393, f_code16_mhz=10.619, f_code31_mhz=13.857, uncal_error_pct=6.189, cal_code=14, cal_error_pct=1.94, track_error_pct=1.94, vco_dnl_lsb=0.025289, vco_step_max_pct=2.8982, vco_step_min_pct=1.5775, i_vco_ua=10.769
+   vco tt_27c_1v95: f_code0_mhz=7.5185, f_code16_mhz=11.011, f_code31_mhz=14.353, uncal_error_pct=10.11, cal_code=12, cal_error_pct=1.286, track_error_pct=1.286, vco_dnl_lsb=0.038702, vco_step_max_pct=2.8671, vco_step_min_pct=1.5728, i_vco_ua=12.892
+   vco tt_85c_1v60: f_code0_mhz=6.7408, f_code16_mhz=9.9827, f_code31_mhz=13.126, uncal_error_pct=-0.173, cal_code=17, cal_error_pct=1.888, track_error_pct=1.888, vco_dnl_lsb=0.05446, vco_step_max_pct=2.9528, vco_step_min_pct=1.653, i_vco_ua=9.3226
+   vco tt_85c_1v80: f_code0_mhz=7.046, f_code16_mhz=10.388, f_code31_mhz=13.617, uncal_error_pct=3.88, cal_code=15, cal_error_pct=1.786, track_error_pct=1.786, vco_dnl_lsb=0.056835, vco_step_max_pct=2.9296, vco_step_min_pct=1.6231, i_vco_ua=11.883
+   vco tt_85c_1v95: f_code0_mhz=7.2851, f_code16_mhz=10.712, f_code31_mhz=14.012, uncal_error_pct=7.124, cal_code=13, cal_error_pct=1.5425, track_error_pct=0.624, vco_dnl_lsb=0.038195, vco_step_max_pct=2.9052, vco_step_min_pct=1.6209, i_vco_ua=14.06
+   vco tt_125c_1v60: f_code0_mhz=6.5958, f_code16_mhz=9.8057, f_code31_mhz=12.929, uncal_error_pct=-1.9432, cal_code=17, cal_error_pct=1.9432, track_error_pct=0.112, vco_dnl_lsb=0.061232, vco_step_max_pct=2.9818, vco_step_min_pct=1.6316, i_vco_ua=9.9879
+   vco tt_125c_1v80: f_code0_mhz=6.8836, f_code16_mhz=10.185, f_code31_mhz=13.387, uncal_error_pct=1.854, cal_code=16, cal_error_pct=1.854, track_error_pct=1.854, vco_dnl_lsb=0.058608, vco_step_max_pct=2.9456, vco_step_min_pct=1.6523, i_vco_ua=12.777
+   vco tt_125c_1v95: f_code0_mhz=7.1039, f_code16_mhz=10.479, f_code31_mhz=13.743, uncal_error_pct=4.789, cal_code=14, cal_error_pct=1.6152, track_error_pct=0.518, vco_dnl_lsb=0.046867, vco_step_max_pct=2.9028, vco_step_min_pct=1.6474, i_vco_ua=14.887
+   row cal_error, met on the schematic: 2.028 % (at most 5) at tt_m40c_1v60; 15 values from 1.0946 to 2.028
+   row cal_error_stretch, met on the schematic: 2.028 % (at most 3) at tt_m40c_1v60; 15 values from 1.0946 to 2.028
+   row dnl, met on the schematic: 0.0612315 LSB (at most 0.5) at tt_125c_1v60; 15 values from 0.025289 to 0.061232
+   row uncal_error, measured on the schematic: 2.018 % (no limit) at tt_m40c_1v60; 15 values from -1.9432 to 12.886
    Not a sign-off. Schematic of shrydo_vco; runs in build/records/calsweep/spec
 
 2 Run 2
