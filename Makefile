@@ -64,7 +64,8 @@ doc/%_layout.png: $(BUILD)/gds/%.gds doc/layout_image.py
 
 FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := $(abspath $(BUILD)/flow)
-FLOW_MAKE := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(FLOW_WORK) PDK_ROOT=$(PDK_ROOT)
+# The stock flow's own makefile is not safe under -j, so it runs on one job
+FLOW_MAKE := $(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(FLOW_WORK) PDK_ROOT=$(PDK_ROOT)
 
 FLOW_GATES := $(FLOW_WORK)/shrydo_cal_gates.spice
 
