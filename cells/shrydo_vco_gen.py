@@ -15,8 +15,8 @@ REFUNITS = 4
 RLA, RLB = 1470, 960
 
 def line(inst, nodes, model, geo, note):
-    cols = "".join(f"{n:<9}" for n in (nodes + ["", "", "", ""])[:4])
-    return f"{inst:<11} {cols}{model:<31}{geo:<54} $ {note}"
+    cols = "".join(f"{n:<8} " for n in (nodes + ["", "", "", ""])[:4])
+    return f"{inst:<11} {cols}{model:<30} {geo:<54} $ {note}"
 
 def cap(inst, a, b, w, note):
     return line(inst, [a, b], "sky130_fd_pr__cap_mim_m3_1", f"w={w:g} l={w:g}", note)

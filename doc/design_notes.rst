@@ -412,3 +412,11 @@ The sweep first held each code for 1.5 us and counted eight periods from 0.6 us 
 7.6 d_cosim's path lost in the command benches
 ----------------------------------------------
 In the first run of the top bench as a command bench READY never rose, because the logic interface was included by path and its d_cosim model named $ROOT, which only signoff's deck handling replaces. ngspice reported that it could not open $root/build/rtl/shrydo_cal.vvp and the measures then failed, so the bench exited with an error. The command benches now inline the logic interface with the project's path put in.
+
+7.7 Stock flow under a parallel make
+------------------------------------
+With `make -j4 check` the stock flow's own makefile received the job server and stopped at once with "No rule to make target 2_1_floorplan.sdc", because its floorplan steps are not ordered for parallel jobs. The flow is now started with -j1, which resets the job server for it alone, while the layouts and the tests still run beside it.
+
+7.8 Plates read from an extraction with resistance
+--------------------------------------------------
+The first record of the model bench on the core extracted with resistance failed at every corner with "no MIM units found between the core's plates", because such an extraction splits each net into pieces named NET__label... (top__label0xt70). The simulations themselves had run. The netlist reader now takes each piece by its net's name, a test covers it, and the record was run again.

@@ -1,6 +1,6 @@
 # Shrydo
 
-Shrydo is an on-chip charge-pump voltage doubler for SKY130. It turns a 1.6 to 1.95 V logic rail into an unregulated rail near 2 x VIN at 200 uA, with no external capacitors. A complementary four-switch core charges a 151 pF MIM flying capacitor to VIN in phase 1 and stacks it on VIN in phase 2, into 800 pF of on-chip output capacitance. The top-plate switches are driven from VHIGH, the higher of VIN and VOUT, which a comparator-steered well selector provides, and the NMOS top switch is bootstrapped to about 2 x VIN from its own capacitor so that it conducts from the first cycle. While VOUT is still below VIN, the phase generator closes the PMOS top switch as phase 1 ends, so the floating plates are never pulled below ground. The pump clock is a current-starved ring VCO with a 5-bit bias trim, which the calibration logic sets to 10 MHz against a 2.5 MHz reference after every enable and keeps tracking afterwards. The core and the booster are drawn from the kit's device generators, and every whole-circuit bench simulates their extracted layout.
+Shrydo is an on-chip charge-pump voltage doubler for SKY130. It turns a 1.6 to 1.95 V logic rail into an unregulated rail near 2 x VIN at 200 uA, with no external capacitors. A complementary four-switch core charges a 151 pF MIM flying capacitor to VIN in phase 1 and stacks it on VIN in phase 2, into 800 pF of on-chip output capacitance. The top-plate switches are driven from VHIGH, the higher of VIN and VOUT, which a comparator-steered well selector provides, and the NMOS top switch is bootstrapped to about 2 x VIN from its own capacitor so that it conducts from the first cycle. While VOUT is still below VIN, the phase generator closes the PMOS top switch as phase 1 ends, so the floating plates are never pulled below ground. The pump clock is a current-starved ring VCO with a 5-bit bias trim, which the calibration logic sets to 10 MHz against a 2.5 MHz reference after every enable and keeps tracking afterwards. The core and the booster are drawn from the kit's device generators, and every whole-circuit bench simulates their extracted layout. The logic is placed and routed by the kit's stock OpenROAD flow, and its gate-level netlist gives the logic's supply current. A Python model of the doubler's losses, characterised at each corner from block simulations, predicts VOUT, ripple and efficiency. The datasheet is doc/datasheet.rst.
 
 ## 1 Block diagram
 
@@ -36,21 +36,27 @@ The table below gives every row of the specification with its limit and the wors
 | VOUT at 200 uA, every corner | at least 1.85 x VIN | 1.906 x VIN | ss_hot | extracted core | top |
 | VOUT at 200 uA with the extracted core | at least 1.85 x VIN | 1.906 x VIN | ss_hot | extracted core | top |
 | output ripple at 200 uA with the extracted core | at most 40 mV | 26.6 mV | ff_hot | extracted core | top |
-| power efficiency at 200 uA, logic included | at least 65 % | not measured; 68.5 % for the analog blocks alone | ff_hot | extracted core | top |
+| power efficiency at 200 uA, logic included | at least 65 % | 67.18 % (68.47 % for the analog blocks alone) | ff_hot | extracted core, logic on standard cells | top |
 | clock error after calibration | at most 5 % | 1.64 % | ff_hot | schematic | clock |
 | clock error after calibration, mismatch | at most 5 % | 1.70 % | tt, sample 2 | schematic | clock |
 | clock error before calibration (reported) | none | 14.7 %, 11.6 % over mismatch | ff_hot, tt sample 1 | schematic | clock |
 | enable to READY at full load | at most 30 us | 25.5 us | tt | extracted core | top |
 | enable to VOUT at 90 % at full load | at most 30 us | 5.6 us | ss_cold | extracted core | top |
-| no-load supply current | at most 350 uA | 128 uA | tt | extracted core | noload |
+| no-load supply current, logic included | at most 350 uA | 136.2 uA (8.2 uA of it the logic) | tt | extracted core, logic on standard cells | noload |
 | VOUT at 200 uA, stretch | at least 1.9 x VIN | 1.906 x VIN | ss_hot | extracted core | top |
 | clock error after calibration, stretch | at most 3 % | 1.64 % | ff_hot | schematic | clock |
 | power-up with EN tied to VIN, 2 us ramp | at most 30 us | 27.6 us | ss_cold | extracted core | powerup |
 | clock error after a power-up calibration | at most 5 % | 1.79 % | ss_hot | extracted core | powerup |
-| model against transistors, VOUT | at most 30 mV | not built yet | | | model |
+| model against transistors, VOUT at 200 uA | at most 30 mV | 2.34 mV | ss_hot | model against extracted core | model |
 | logic bench failures | 0 | 0 | | RTL, Icarus | logic |
 | unknown outputs after reset | 0 | 0 | | RTL, Icarus | reset |
-| flow violations and slack | 0, at least 0 ns | not built yet | | | flow |
+| routing violations of the routed logic | 0 | 0 | | OpenROAD flow, sky130hd | flow |
+| setup slack, slow and fast, 5 % derate | at least 0 ns | 28.04 ns, 29.17 ns | ss 1.6 V 100 C, ff 1.95 V -40 C Liberty | OpenSTA on the routed netlist | flow |
+| hold slack, slow and fast, 5 % derate | at least 0 ns | 0.276 ns, 0.102 ns | ss 1.6 V 100 C, ff 1.95 V -40 C Liberty | OpenSTA on the routed netlist | flow |
+
+The logic's supply current in efficiency_pct and in the no-load current is simulated on transistors. The top and no-load benches are command benches (benches/top.py and benches/noload.py). Each runs its whole-circuit deck with the logic in d_cosim driving the DAC, records CLK, REFCLK and VIN, and then simulates the flow's routed netlist on the kit's standard-cell SPICE (build/flow/shrydo_cal_gates.spice, written by flow/gates_spice.py from the flow's 6_final.v) in a second transient at the same corner. That transient is driven by the recorded clocks from READY + 1.8 us to READY + 5 us after a 100 ns reset, and its supply current over the last 1.5 us, the window in which the efficiency is measured, is added to the input. The replayed gates run a search window, so their counters run as after READY, but the tracking sum, one 10-bit addition a window, is not exercised. The logic drew 6.8 to 11.0 uA over the corners (11.0 uA at ff_hot). Simulating the gates inside the 67 us whole-circuit run would have cost over an hour a corner (design notes, section 7.1).
+
+The model bench (model/model_bench.py) characterises the Python model at each corner from block simulations: the VCO at all 32 codes, CFLY and the plates by a small-signal run of the extracted core, the conduction times and overhead currents from the VCO, phase generator, booster, start-up block and extracted core with VOUT held, and each switch's on-resistance at its own gate drive on the extracted core at DC. It then runs the whole circuit at 200 uA with the trim held at the code that the model's search picks, and compares the average VOUT. The model's output resistance is the exact steady state of the switched flying capacitor, which tends to the slow-switching limit 1/(CFLY f) and the fast-switching limit R1/D1 + R2/D2. At tt it gave 624 ohm (613.7 ohm slow-switching, 210 ohm fast-switching) and VOUT within 0.27 mV of the transistors; the worst corner was ss_hot with 2.34 mV.
 
 The clock bench calibrates against a REFCLK of 25 % duty (100 ns high), and the whole-circuit benches against 50 %. The project adds the rows below, which hold the design to the cases its design reviews found.
 
@@ -76,6 +82,7 @@ The clock bench calibrates against a REFCLK of 25 % duty (100 ns high), and the 
 | VCO at code 31, and over mismatch | at least 10.5 MHz | 12.20 MHz, 11.59 MHz | ss_hot, ss_cold sample 3 | schematic | trim |
 | largest VCO step at code 0 and the carries, and over mismatch | at most 3.1 % | 2.99 %, 2.93 % | ss_hot, tt sample 8 | schematic | step |
 | smallest VCO step | at least 0.5 % | 1.71 % | ss_cold | schematic | step |
+| DNL of the VCO over its 32 codes | at most 0.5 LSB | 0.025 LSB | tt | schematic | model |
 
 The drawn blocks' own rows are in section 3. Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. That CI run took 1,903 s of wall time with other simulations sharing the machine. A repeat of `.ci/run` on the final commit, in a fresh clone with an empty HOME and the machine otherwise idle, took 1,553 s of wall time and 11,550 s of CPU time on 8 cores (measured with time) and ended as the first; most of it is the whole-circuit runs, because each top run with the 528 extracted MIM units takes 12 to 16 minutes. The three configurations run side by side, because the drawn blocks' DRC runs on one thread.
 
@@ -98,17 +105,21 @@ Runs too long for CI are make targets whose output is committed under doc/, fail
 |--------|--------|-------------|
 | `make crossings` | doc/crossings.rst | the VCO's trim, step, start-up and mode benches at the locked corners, six crossings and over mismatch; the whole circuit, the clock, the start-up block, the phase generator, the core and the booster at five crossings (ss at 1.95 V and -40 C; ff at 1.6 V and 125 C; ss at 1.6 V and -40 C with low passives; ff at 1.95 V and 125 C with high passives; ss at 1.95 V and 125 C with high passives) |
 | `make mismatch` | doc/top_mismatch.rst | five fixed-seed mismatch samples of the whole circuit from enable at tt |
-| `make load-regulation` | doc/load_regulation.rst, with doc/load_regulation.csv and doc/ripple_spectrum.csv | the model from 0 to 400 uA at the locked corners, the whole circuit with the trim held at 0, 100, 200 and 400 uA at tt and ff_hot, and the spectrum of the model's ripple over 20,000 cycles at tt |
-| `make calsweep` | doc/calibration_sweep.rst, doc/calibration_sweep.csv | the VCO stepped through its 32 codes at tt over -40, 0, 27, 85 and 125 C and 1.6, 1.8 and 1.95 V, with the model's search and tracking worked out on each code table |
+| `make load-regulation` | doc/load_regulation.rst, doc/load_regulation.csv, doc/ripple_spectrum.csv | the model from 0 to 400 uA at the locked corners, the whole circuit with the trim held at 0, 100, 200 and 400 uA at tt and ff_hot, and the spectrum of the model's ripple over 20,000 cycles at tt |
+| `make calsweep` | doc/calibration_sweep.rst, doc/calibration_sweep.csv | the VCO stepped through its 32 codes at tt over -40, 0, 27, 85 and 125 C and 1.6, 1.8 and 1.95 V, with the model's search and tracking on each code table |
 | `make dac-mismatch` | doc/dac_mismatch.rst | the same VCO bench with ten fixed-seed mismatch samples at tt, ff_hot and ss_hot |
+| `make slow-ramp` | doc/slow_ramp.rst | the powerup bench at tt on a 40 us supply ramp beside the 2 us one |
+| `make core-rc` | doc/core_rc.rst | the model bench at the locked corners with the core extracted with resistance and capacitance |
 
-At the five crossings every binding row of the whole circuit, the core and the booster was met, except efficiency, which is not measured yet (doc/crossings.rst, extracted core and booster, outside CI). The lowest VOUT was 1.893 x VIN at ss, 1.6 V, -40 C with low passives, which misses the 1.9 x VIN stretch row there; the calibrated clock stayed within 1.84 % while the untrimmed clock was up to 24.8 % off; and over the locked corners, six crossings and mismatch the VCO ran code 0 at 9.15 MHz at most and code 31 at 11.27 MHz at least. The five mismatch samples of the whole circuit at tt gave VOUT of 1.913 to 1.915 x VIN, ripple of 22.2 to 23.1 mV, READY 25.49 to 25.52 us after EN, and n+ nodes down to 0.359 V below VSS (doc/top_mismatch.rst). The crossing runs predate the move of the clock bench to 25 % duty and ran it at 50 % with a separate 25 % case.
+At the five crossings every binding row of the whole circuit, the core and the booster was met (doc/crossings.rst, extracted core and booster). Those runs predate the logic's gate-level replay, so they give no efficiency with the logic, and they ran the clock bench at 50 % duty with a separate 25 % case. The lowest VOUT was 1.893 x VIN at ss, 1.6 V, -40 C with low passives, which misses the 1.9 x VIN stretch row there; the calibrated clock stayed within 1.84 % while the untrimmed clock was up to 24.8 % off; and over the locked corners, six crossings and mismatch the VCO ran code 0 at 9.15 MHz at most and code 31 at 11.27 MHz at least. The five mismatch samples of the whole circuit at tt gave VOUT of 1.913 to 1.915 x VIN, ripple of 22.2 to 23.1 mV, READY 25.49 to 25.52 us after EN, and n+ nodes down to 0.359 V below VSS (doc/top_mismatch.rst).
 
-The load-regulation record (doc/load_regulation.rst, outside CI) holds the model characterised at each locked corner with the core and the booster extracted. At 200 uA its VOUT is 1.910 to 1.918 x VIN and its ripple 15.7 to 22.9 mV, and at 400 uA VOUT falls to 1.829 x VIN at ss_hot. The whole circuit with the trim held, run at 0, 100, 200 and 400 uA at tt and ff_hot, agrees with the model within 2.4 mV on VOUT and 0.8 points on efficiency (logic excluded in both). The model's ripple is low by 4.5 to 5.0 mV at no load and by 0.2 to 3.5 mV under load. At tt tracking rests on code 14, so the 20,000-cycle ripple record holds that code throughout and carries no tracking sidebands. Its spectrum has 7.25 mV at the pump frequency (10.19 MHz) and 3.21 mV at the second harmonic. It is the model's deterministic ripple, because ngspice has no periodic noise analysis.
+The load-regulation record holds the model characterised at each locked corner. At 200 uA its VOUT is 1.910 to 1.918 x VIN and its ripple 15.7 to 22.9 mV, and at 400 uA VOUT falls to 1.829 x VIN at ss_hot. The whole circuit with the trim held agrees with the model within 2.4 mV on VOUT and 0.8 points on efficiency (logic left out of both). The model's ripple is low by 0.2 to 3.5 mV under load and by 4.5 to 5.0 mV at no load. At tt tracking rests on code 14, so the 20,000-cycle ripple record holds that code and has no tracking sidebands. Its spectrum has 7.25 mV at the pump frequency (10.19 MHz) and 3.21 mV at the second harmonic. It is the model's deterministic ripple, because ngspice has no periodic noise analysis, and no noise figure is given.
 
-`make datasheet` draws doc/load_regulation.png, doc/ripple_spectrum.png and doc/startup.png, with their captions in doc/figures.rst. The start-up plot comes from one run of `signoff sim signoff/shrydo.toml top --corner tt` (extracted core and booster), which gave READY 25.5 us after EN. doc/calibration_sweep.png is drawn only from the doc/calibration_sweep.csv that `make calsweep` writes, so the target fails until that file exists.
+Over temperature and supply at tt the model's search on the schematic's code table left the clock within 2.03 % of 10 MHz at every point, against an untrimmed error at code 16 of -1.94 to 12.89 %, and the largest DNL was 0.061 LSB (doc/calibration_sweep.rst). Over ten fixed-seed mismatch samples at each of tt, ff_hot and ss_hot the largest DNL was 0.173 LSB and the largest step over all 31 codes 3.08 % (doc/dac_mismatch.rst).
 
-Over temperature and supply at tt, the model's search on the schematic's code table left the clock within 2.04 % of 10 MHz at every point, against an untrimmed error at code 16 of -1.94 to 12.96 %, and the largest DNL was 0.086 LSB (doc/calibration_sweep.rst). Over ten fixed-seed mismatch samples the largest DNL was 0.172 LSB at tt and the largest step over all 31 codes was 3.03 % at ff_hot (doc/dac_mismatch.rst). Two of the ten ss_hot samples gave no figures, because their code 0 ran too slowly for seven clock edges to fit in the 1.6 us that each code was then held. The other eight reached 0.139 LSB and a step of 3.09 %, read from that run's folders, as the record prints only the failure for ss_hot. Each code is now held 1.8 us, and neither record has been run again since that change.
+With the core extracted with resistance, VOUT at 200 uA was at least 1.900 x VIN (ss_hot), the ripple at most 31.4 mV (ff_hot, against 26.6 mV with capacitance only) and the model within 3.4 mV of the transistors (doc/core_rc.rst). On a 40 us supply ramp at tt READY rose 53.2 us after the start of the ramp with the clock 0.35 % from 10 MHz, but the top plate rose 0.50 V above VHIGH, over the 0.4 V that the junction rows hold on the 2 us ramp (doc/slow_ramp.rst). That stands in signoff/pending.
+
+`make datasheet` installs matplotlib and draws doc/load_regulation.png, doc/ripple_spectrum.png, doc/calibration_sweep.png and doc/startup.png from these records, with their captions in doc/figures.rst. The start-up plot comes from one run of `signoff sim signoff/shrydo.toml top --corner tt` (extracted core and booster), which gave READY 25.5 us after EN.
 
 ## 5 Use
 
@@ -119,11 +130,12 @@ The commands are listed in the table below.
 | `make sim` | builds the logic and runs the whole circuit from enable at tt through signoff, printing its figures |
 | `make layout` | builds the GDS of every drawn block (build/gds/) from its Magic script in layout/ |
 | `make layout-image` | draws doc/shrydo_core_layout.png and doc/shrydo_boost_layout.png from the GDS with KLayout |
+| `make flow` | runs the kit's stock OpenROAD flow on the calibration logic into build/flow, with its slack at the slow and fast corners and its gate-level SPICE netlist |
 | `make crossings`, `make mismatch`, `make load-regulation`, `make calsweep`, `make dac-mismatch`, `make slow-ramp`, `make core-rc` | the records of section 4 |
 | `make datasheet` | installs matplotlib and draws the plots listed in doc/figures.rst from the records, running the whole circuit at tt first when its start-up waveform is missing |
-| `make check` | builds the logic and the layouts, runs the unit tests of the bench measurements, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
+| `make check` | builds the logic, the layouts and the flow, runs the unit tests of the model and the bench measurements, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
 
-CI runs `.ci/run`, which checks for the tools below, installs pytest where it is missing, and runs `make check`.
+CI runs `.ci/run`, which checks for the tools below, installs pytest where it is missing, and runs `make -j4 check`.
 
 ## 6 Tools
 
@@ -136,8 +148,10 @@ The project needs the tools in the table below, as installed on the chip machine
 | Icarus Verilog 13 | the logic in d_cosim, the logic bench and the reset test |
 | SKY130 (sky130A under PDK_ROOT) | device models, and Magic's device generators for the layout |
 | Magic 8.3 | layout of the drawn blocks, in batch |
-| KLayout Python module ($PYTHON_EXE) | the layout pictures |
-| Python 3 with pytest | tests of the bench measurements |
+| KLayout, and its Python module ($PYTHON_EXE) | the flow's GDS, and the layout pictures |
+| Yosys, OpenROAD and OpenSTA, with the stock OpenROAD flow under FLOW_HOME | synthesis, placement, routing and slack of the calibration logic on sky130hd |
+| Python 3 with pytest | the model, the command benches and their tests |
+| matplotlib, installed from the registry by `make datasheet` | the datasheet's plots |
 
 ## 7 Files
 
@@ -145,8 +159,10 @@ The project needs the tools in the table below, as installed on the chip machine
 |--------|----------|
 | cells/ | shrydo_core, shrydo_boost, shrydo_phase, shrydo_vco (generated by shrydo_vco_gen.py), shrydo_start, the logic interface shrydo_logic, and the top level shrydo |
 | rtl/ | shrydo_cal and its d_cosim wrapper |
+| flow/ | the flow's design configuration, SDC and scripts, the per-corner timing script, and the converter of the routed netlist to SPICE |
+| model/ | the model of the doubler's losses and the calibrated clock, the model bench, the VCO code-table bench and the load sweep |
 | layout/ | Magic Tcl scripts of the drawn core and booster |
-| benches/ | top, noload, powerup, clock, clockdrift, trim, step, start, phase, core_rout and boost_drive decks; block benches under benches/blocks/ |
+| benches/ | top, noload, powerup, clock, clockdrift, trim, step, start, phase, core_rout and boost_drive decks; the command benches of top and noload with the logic's gate-level replay; block benches under benches/blocks/ |
 | tb/ | the logic bench and the reset test |
 | tests/ | tests of the bench measurements against behavioural stand-ins in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the whole-circuit configuration, the drawn blocks' own configurations, the locked limits and the pending list |
