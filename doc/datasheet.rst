@@ -62,12 +62,12 @@ REFCLK                  2.5 MHz                  through 50 ohm with 1 ns edges
 Process                 tt, ss, ff               with MIM and poly at typical, high or low
 ======================  =======================  ==========================================
 
-With EN tied to VIN the power-on reset releases the logic once VIN has passed about 1.2 to 1.3 V. On a 2 us supply ramp READY rises within 30 us of the start of the ramp.
+With EN tied to VIN the power-on reset releases the logic once VIN has passed 1.18 to 1.32 V over the corners (start bench, schematic). On a 2 us supply ramp READY rises within 30 us of the start of the ramp. On slower ramps see section 6.
 
 4 Electrical characteristics
 ============================
 
-The table below gives every figure of the specification with its limit, its worst value over the corners at which it is judged, that corner, its source and the bench that made it. Every figure comes from one whole ``signoff run`` of each configuration in signoff/, made by ``.ci/run`` in a fresh clone with an empty HOME on commit @@COMMIT@@. "Extracted" means the core and the booster simulated from their capacitance-only extraction with the VCO, phase generator and start-up block from their schematic; "gates" means the logic's supply current from its routed netlist on the kit's standard cells (section 10).
+The table below gives every figure of the specification with its limit, its worst value over the corners at which it is judged, that corner, its source and the bench that made it. Every figure comes from one whole ``signoff run`` of each configuration in signoff/, made by ``.ci/run`` in a fresh clone with an empty HOME on commit 2404ba5. "Extracted" means the core and the booster simulated from their capacitance-only extraction with the VCO, phase generator and start-up block from their schematic; "gates" means the logic's supply current from its routed netlist on the kit's standard cells (section 10).
 
 ==============================================  ===============  ==============  =========  ===================  ==========
 Parameter                                       Limit            Worst           Corner     Source               Bench
@@ -120,7 +120,7 @@ Over temperature and supply at the tt process the VCO's code table was simulated
 
    Clock error from 10 MHz at code 16 (dashed) and after calibration (solid) over temperature at 1.6, 1.8 and 1.95 V, tt process. Schematic VCO, model's search. Run: ``make calsweep``.
 
-The DAC's DNL, each step of the frequency table against the mean step, is at most 0.061 LSB over that sweep and 0.064 LSB at the four corners (model bench). Over ten fixed-seed mismatch samples at each of tt, ff_hot and ss_hot it reached 0.173 LSB, and the largest relative step over all 31 codes 3.08 % (doc/dac_mismatch.rst, schematic, ``make dac-mismatch``).
+The DAC's DNL, each step of the frequency table against the mean step, is at most 0.061 LSB over that sweep and 0.063 LSB at the four corners (model bench, ff_hot). Over ten fixed-seed mismatch samples at each of tt, ff_hot and ss_hot it reached 0.173 LSB, and the largest relative step over all 31 codes 3.08 % (doc/dac_mismatch.rst, schematic, ``make dac-mismatch``).
 
 6 Start-up
 ==========
@@ -166,8 +166,8 @@ current from VOUT through VHIGH           21.8 uA     17.9 uA     18.5 uA     26
 VOUT, model                               3.4466 V    3.0606 V    3.0504 V    3.7239 V
 VOUT, transistors (trim held)             3.4463 V    3.0590 V    3.0481 V    3.7224 V
 difference                                0.27 mV     1.54 mV     2.34 mV     1.45 mV
-ripple, model and transistors             20.3, 22.1  17.8, 20.1  16.2, 18.8  23.5, 26.4
-efficiency without logic, model and tr.   73.1, 72.7  76.4, 75.9  75.2, 75.3  69.1, 69.6
+ripple, model, circuit                    20.3, 22.1  17.8, 20.1  16.2, 18.8  23.5, 26.4
+efficiency without logic, model, circuit  73.1, 72.7  76.4, 75.9  75.2, 75.3  69.1, 69.6
 ========================================  ==========  ==========  ==========  ==========
 
 The conduction times t1 and t2 are in ns, the clock in MHz, the ripple in mV and the efficiency in percent. The trim code is the one that the model's search picks on the VCO's table at that corner.
@@ -220,7 +220,15 @@ shrydo_phase    none                    0.0002 mm2   estimated
 total                                   0.672 mm2
 ==============  ======================  ===========  =========
 
-The total is over the 0.65 mm2 that the plan budgeted, mostly because the core's straps were widened to meet its output resistance (design notes, section 5.4).
+The total is over the 0.65 mm2 that the plan budgeted, mostly because the core's straps were widened to meet its output resistance (design notes, section 5.4). The drawn layouts are shown below (``make layout-image``).
+
+.. figure:: shrydo_core_layout.png
+
+   Drawn core: CFLY (84 units) and COUT (444 units) of cap_mim_m3_1 with the four switches, 1467.9 x 430.1 um.
+
+.. figure:: shrydo_boost_layout.png
+
+   Drawn booster, 120.7 x 59.4 um.
 
 10 Calibration logic
 ====================

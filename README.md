@@ -58,6 +58,8 @@ The logic's supply current in efficiency_pct and in the no-load current is simul
 
 The model bench (model/model_bench.py) characterises the Python model at each corner from block simulations: the VCO at all 32 codes, CFLY and the plates by a small-signal run of the extracted core, the conduction times and overhead currents from the VCO, phase generator, booster, start-up block and extracted core with VOUT held, and each switch's on-resistance at its own gate drive on the extracted core at DC. It then runs the whole circuit at 200 uA with the trim held at the code that the model's search picks, and compares the average VOUT. The model's output resistance is the exact steady state of the switched flying capacitor, which tends to the slow-switching limit 1/(CFLY f) and the fast-switching limit R1/D1 + R2/D2. At tt it gave 624 ohm (613.7 ohm slow-switching, 210 ohm fast-switching) and VOUT within 0.27 mV of the transistors; the worst corner was ss_hot with 2.34 mV.
 
+The whole-circuit configuration carries two planted faults, each a patch applied to a copy: one unit of bit 3 of the VCO's DAC left on a net of its own in the netlist generator, which the DNL row caught at 1.06 LSB, and the search keeping a bit in the wrong sense, which the logic bench caught with 5,832 failures.
+
 The clock bench calibrates against a REFCLK of 25 % duty (100 ns high), and the whole-circuit benches against 50 %. The project adds the rows below, which hold the design to the cases its design reviews found.
 
 | row | limit | measured | corner | source | bench |
@@ -84,7 +86,7 @@ The clock bench calibrates against a REFCLK of 25 % duty (100 ns high), and the 
 | smallest VCO step | at least 0.5 % | 1.71 % | ss_cold | schematic | step |
 | DNL of the VCO over its 32 codes | at most 0.5 LSB | 0.025 LSB | tt | schematic | model |
 
-The drawn blocks' own rows are in section 3. Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. That CI run took 1,903 s of wall time with other simulations sharing the machine. A repeat of `.ci/run` on the final commit, in a fresh clone with an empty HOME and the machine otherwise idle, took 1,553 s of wall time and 11,550 s of CPU time on 8 cores (measured with time) and ended as the first; most of it is the whole-circuit runs, because each top run with the 528 extracted MIM units takes 12 to 16 minutes. The three configurations run side by side, because the drawn blocks' DRC runs on one thread.
+The drawn blocks' own rows are in section 3. Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. The figures above come from `.ci/run` on commit 2404ba5 in a fresh clone with an empty HOME, which ended SIGNOFF PASS for all three configurations and exited with 0. It took 1,992 s of wall time and 12,793 s of user CPU time on 8 cores (measured with time), which is 3.2 minutes over the 30-minute aim and stands in signoff/pending. The whole-circuit configuration's specification check took 1,583 s, and its planted faults, which sign-off runs after it, 265 s, most of it the model bench's rerun at tt for the DAC fault. Most of the specification check is the whole-circuit runs: each top run with the 528 extracted MIM units takes 12 to 13 minutes before the logic's replay. The three configurations run side by side, because the drawn blocks' DRC runs on one thread, and the flow and the layouts are built side by side before them.
 
 ## 3 Drawn blocks
 
