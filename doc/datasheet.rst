@@ -256,7 +256,7 @@ The logic's supply current is simulated on the flow's final netlist with the kit
 
 The items below were not run, or were run and not met. Each is also in the README or in signoff/pending.
 
-- On a 40 us supply ramp with EN tied to VIN the top plate rose 0.50 V above VHIGH at tt, over the 0.4 V of the junction rows (section 6). Its time and cause are not found yet, and it stands in signoff/pending.
+- On a 40 us supply ramp with EN tied to VIN the top plate rose 0.50 V above VHIGH at tt, over the 0.4 V of the junction rows (section 6). It happens 34 us into the ramp, in the first window, while VIN is still rising and VOUT is 0.61 V short of 2 x VIN. No fix has been tried, and it stands in signoff/pending.
 - At the crossing of ss, 1.6 V and -40 C with low passives VOUT was 1.893 x VIN, which misses the 1.9 x VIN stretch row there (doc/crossings.rst). The crossings were run before the logic's supply current was simulated, so they give no efficiency with the logic.
 - Sign-off extracts the core with capacitance only, and the extraction counts each MIM unit's metal4 over its own metal3, which makes CFLY read about 4 % large (section 8). The core with resistance was run as a record only (section 7).
 - The model bench compares the model with the whole circuit with the trim held at the model's code, not with the calibrated run of the top bench.
