@@ -124,7 +124,7 @@ RECORD    := python3 records/write_record.py
 # the specification's ranges, written to doc/crossings.rst
 crossings: rtl layout
 	$(RECORD) doc/crossings.rst "Shrydo at the crossings" \
-	  "The runs below hold each block and the whole circuit to the sign-off rows at the crossings of the specification's ranges (records/corners.toml), and the VCO also at the locked corners and over mismatch (records/vco.toml). Rows with samples are left out of the whole-circuit runs. The efficiency row has no figure until the logic's supply current is simulated, so that run exits with status 1." \
+	  "The runs below hold each block and the whole circuit to the sign-off rows at the crossings of the specification's ranges (records/corners.toml), and the VCO also at the locked corners and over mismatch (records/vco.toml). Rows with samples are left out of the whole-circuit runs. A status of 1 means that a row below failed or had no figure." \
 	  "signoff sim records/vco.toml trim step settle mode --out $(BUILD)/records/vco" \
 	  "signoff sim records/crossings.toml trim step clock start phase top --corner $(CROSSINGS) --samples 0 --out $(BUILD)/records/crossings" \
 	  "signoff sim records/core_crossings.toml core_rout --corner $(CROSSINGS) --out $(BUILD)/records/core" \
@@ -133,7 +133,7 @@ crossings: rtl layout
 # Power-up on a 40 us supply ramp at tt, written to doc/slow_ramp.rst
 slow-ramp: rtl layout
 	$(RECORD) doc/slow_ramp.rst "Shrydo power-up on a slow supply ramp" \
-	  "The run below repeats the powerup bench at tt with VIN ramped from zero in 40 us and EN tied to VIN (records/slow_ramp.toml), with the core and the booster extracted and the rest schematic. The reset releases near 1.4 V, so the first window is counted on a rising supply. A status of 1 means that a row below failed." \
+	  "The run below repeats the powerup bench at tt with VIN ramped from zero in 40 us and EN tied to VIN (records/slow_ramp.toml), with the core and the booster extracted and the rest schematic. The reset releases at 1.2 to 1.3 V, so the first window is counted on a rising supply. A status of 1 means that a row below failed." \
 	  "signoff sim records/slow_ramp.toml powerup --corner tt --out $(BUILD)/records/slow_ramp"
 
 # The model bench on the core extracted with resistance, written to
@@ -147,7 +147,7 @@ core-rc: layout
 # doc/top_mismatch.rst
 mismatch: rtl layout
 	$(RECORD) doc/top_mismatch.rst "Shrydo whole circuit over mismatch" \
-	  "The run below repeats the top bench at tt with five fixed-seed mismatch samples (records/top_mismatch.toml), with the core and the booster extracted. The efficiency row has no figure until the logic's supply current is simulated, so the run exits with status 1." \
+	  "The run below repeats the top bench at tt with five fixed-seed mismatch samples (records/top_mismatch.toml), with the core and the booster extracted. A status of 1 means that a row below failed or had no figure." \
 	  "signoff sim records/top_mismatch.toml top --corner tt --out $(BUILD)/records/top_mismatch"
 
 # The VCO's code table at tt over temperature and supply, written to

@@ -420,3 +420,11 @@ With `make -j4 check` the stock flow's own makefile received the job server and 
 7.8 Plates read from an extraction with resistance
 --------------------------------------------------
 The first record of the model bench on the core extracted with resistance failed at every corner with "no MIM units found between the core's plates", because such an extraction splits each net into pieces named NET__label... (top__label0xt70). The simulations themselves had run. The netlist reader now takes each piece by its net's name, a test covers it, and the record was run again.
+
+7.9 Generator columns run together
+----------------------------------
+The first whole CI run with the planted DAC fault failed the fault instead of catching it, because the model bench's VCO run stopped with "unknown subckt". The generator printed each node in a fixed column of nine characters, so the fault's net name bit3_last (nine characters) ran into the gate's name and the device lost a terminal. Every column is now followed by a space, which leaves the generated netlist of the clean design unchanged, and the fault was caught by the DNL row at 1.06 LSB in the next run.
+
+7.10 Clock edge on the start of a code's window
+-----------------------------------------------
+In the first calibration sweep the point at 125 C and 1.8 V failed with no clock at code 30. A clock edge fell exactly on the start of that code's measuring window, and ngspice placed the crossing up to one time step before it, so the measure found an edge outside the window. The sweep now starts such a window 10 ns later and measures again, and all 15 points were measured in the sweep that followed.

@@ -4,7 +4,7 @@ Shrydo power-up on a slow supply ramp
 
 This file is written by records/write_record.py; edit the Makefile target, not this file.
 
-The run below repeats the powerup bench at tt with VIN ramped from zero in 40 us and EN tied to VIN (records/slow_ramp.toml), with the core and the booster extracted and the rest schematic. The reset releases near 1.4 V, so the first window is counted on a rising supply. A status of 1 means that a row below failed.
+The run below repeats the powerup bench at tt with VIN ramped from zero in 40 us and EN tied to VIN (records/slow_ramp.toml), with the core and the booster extracted and the rest schematic. The reset releases at 1.2 to 1.3 V, so the first window is counted on a rising supply. A status of 1 means that a row below failed.
 
 1 Run 1
 -------
