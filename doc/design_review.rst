@@ -381,7 +381,7 @@ The plan of the model of the doubler's losses, its bench, the flow of the calibr
      - A gate-level replay of 3.5 us at 60 CPU s/us in top, the same gates again inside the model bench, and the DNL fault on the whole model bench at four corners push CI past 30 minutes.
      - serious
      - The model bench leaves the logic out and compares its efficiency with the whole run's analog efficiency. The replay drives the gates from piecewise-linear sources whose corner points are breakpoints, so a 5 ns maximum step keeps every edge, and KLU brings it to about 2 CPU minutes a corner at tt. The DNL row, which the DAC fault aims at, runs at tt. The flow runs beside the layouts before sign-off.
-     - CI's wall time in the README. The last run took 1,992 s, over the 30-minute aim, because sign-off runs the faults after the specification check and the DAC fault's model bench alone takes 265 s there. That stands in signoff/pending.
+     - CI's wall time in the README. The last run took 1,853 s, over the 30-minute aim, because sign-off runs the faults after the specification check, and the faults take about 250 s there, most of it the DAC fault's model bench. That stands in signoff/pending.
    * - M4
      - The output-resistance formula tends to R1/D1 + 0.84 R2/D2 with finite COUT, not to R_FSL, so a test against the fast-switching limit fails.
      - minor

@@ -86,7 +86,7 @@ The clock bench calibrates against a REFCLK of 25 % duty (100 ns high), and the 
 | smallest VCO step | at least 0.5 % | 1.71 % | ss_cold | schematic | step |
 | DNL of the VCO over its 32 codes | at most 0.5 LSB | 0.025 LSB | tt | schematic | model |
 
-The drawn blocks' own rows are in section 3. Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. The figures above come from `.ci/run` on commit 2404ba5 in a fresh clone with an empty HOME, which ended SIGNOFF PASS for all three configurations and exited with 0. It took 1,992 s of wall time and 12,793 s of user CPU time on 8 cores (measured with time), which is 3.2 minutes over the 30-minute aim and stands in signoff/pending. The whole-circuit configuration's specification check took 1,583 s, and its planted faults, which sign-off runs after it, 265 s, most of it the model bench's rerun at tt for the DAC fault. Most of the specification check is the whole-circuit runs: each top run with the 528 extracted MIM units takes 12 to 13 minutes before the logic's replay. The three configurations run side by side, because the drawn blocks' DRC runs on one thread, and the flow and the layouts are built side by side before them.
+The drawn blocks' own rows are in section 3. Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. The figures above come from `.ci/run` on commit 2404ba5 in a fresh clone with an empty HOME, which ended SIGNOFF PASS for all three configurations and exited with 0 in 1,992 s. A repeat on commit 5d37e29, which changes only documents, record texts and a comment, gave the same table and SIGNOFF PASS for all three, exited with 0, and took 1,853 s of wall time and 11,841 s of user CPU time on 8 cores (measured with time). That is 53 s over the 30-minute aim, which stands in signoff/pending. The whole-circuit configuration's specification check took 1,461 s, and its planted faults, which sign-off runs after it, 249 s, most of it the model bench's rerun at tt for the DAC fault. Most of the specification check is the whole-circuit runs: each top run with the 528 extracted MIM units takes 12 to 13 minutes before the logic's replay. The three configurations run side by side, because the drawn blocks' DRC runs on one thread, and the flow and the layouts are built side by side before them.
 
 ## 3 Drawn blocks
 
