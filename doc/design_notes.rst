@@ -300,7 +300,7 @@ Magic also extracts 7.13 pF from TOP to BOT and 38.4 pF from VOUT to VSS. Of the
 5.4 Output resistance of the core
 ---------------------------------
 
-The core_rout bench drives the gates from sources through 100 ohm with 1 ns edges and 5 ns of dead time and loads VOUT with 200 uA beside 20 pF. Its results are listed below. The extracted figures come from the signoff run above; the last column was run by hand on the same extracted netlist, with TOP to BOT and VOUT to VSS reduced by the counted-twice overlap of section 5.3.
+The core_rout bench drives the gates from sources through 100 ohm with 1 ns edges and 5 ns of dead time and loads VOUT with 200 uA beside 20 pF. Its results are listed below. The extracted figures come from the signoff run above; the last column comes from a run outside CI on the same extracted netlist, with TOP to BOT and VOUT to VSS reduced by the counted-twice overlap of section 5.3.
 
 =========  ==============  ==================  =========================
 corner     schematic       extracted layout    extracted, overlap removed

@@ -2,7 +2,7 @@
 Shrydo design review
 ======================
 
-The plan was reviewed before any design work, again after four changes to it (the trim code tracks after READY, the reference synchroniser resets to 1, the start-up block forms RUN and gates the precharge with it, and MTP closes before MBP at the start of phase 2), and once more after two changes made while building (the first window waits for the fourth reference edge, and a small switch MBS beside MBP carries the transfers during SOFT). The plans of the Python model, its model bench, the logic's OpenROAD flow, the logic's supply current on standard cells, the last two planted faults and the records were reviewed before any of them was built (section 10). The first circuit was then read and run at conditions beyond the locked corners, four faults were found, and the changes that mend them were reviewed while they were being built, together with the floorplan of the core and the booster before either was drawn. Each review worked concrete cases through the plan by hand and reported only faults it could show. This file keeps the result. No requirement was eased for any finding.
+The plan was reviewed before any design work, again after four changes to it (the trim code tracks after READY, the reference synchroniser resets to 1, the start-up block forms RUN and gates the precharge with it, and MTP closes before MBP at the start of phase 2), and once more after two changes made while building (the first window waits for the fourth reference edge, and a small switch MBS beside MBP carries the transfers during SOFT). The plans of the Python model, its model bench, the logic's OpenROAD flow, the logic's supply current on standard cells, the last two planted faults and the records were reviewed before any of them was built (section 10). The first circuit was then read and run at conditions beyond the locked corners, four faults were found, and the changes that mend them were reviewed while they were being built, together with the floorplan of the core and the booster before either was drawn. Each review worked concrete cases through the plan by reading it, ran no simulation, and reported only faults it could show. This file keeps the result. No requirement was eased for any finding.
 
 1 First review of the plan
 ==========================
@@ -164,7 +164,7 @@ The findings of the review of the last two changes are listed in the table below
      - The netlist gives W = 24 um and L = 0.15 um, about 150 ohm at ff_hot and 230 ohm at ss_cold.
      - the core netlist.
 
-The review also left one case open by hand: on the power-up ramp at ff_hot the first window opens only about 0.8 us after VIN settles, which is less than the VCO's settling time measured at a steady supply. The powerup bench covers it through the clock_powerup row, whose worst error was 1.30 % at ff_hot.
+The review also left one case open, which it could not settle by reading: on the power-up ramp at ff_hot the first window opens only about 0.8 us after VIN settles, which is less than the VCO's settling time measured at a steady supply. The powerup bench covers it through the clock_powerup row, whose worst error was 1.30 % at ff_hot.
 
 5 Faults found in the first circuit
 ===================================

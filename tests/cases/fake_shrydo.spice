@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------
 
 * Behavioural stand-in for the top level, used only to test the
-* measurements of the benches against answers worked out by hand.
+* measurements of the benches against answers computed from the stand-in's values.
 
 .param fake_ready=26u fake_ramp=5.5u fake_vfinal=3.42 fake_iin=0.5m
 .param fake_fw_top=0.30 fake_fw_bot=0.25 fake_fw_latch=0.10 fake_fw_compare=0.05

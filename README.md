@@ -97,7 +97,7 @@ The core and the booster are drawn by one Magic Tcl script each under layout/, f
 | shrydo_core | 1467.9 x 430.1 um | 0.631 mm2 | 0 errors | match | output resistance at 10 MHz and 200 uA, at most 763 ohm (ff_hot) against 800 ohm | one CFLY top plate left open, caught by LVS |
 | shrydo_boost | 120.7 x 59.4 um | 0.0072 mm2 | 0 errors | match | GTN at 1.907 to 1.932 x VIN, GTP swing 1.000 x VHIGH | CBA at a tenth of its size, caught by the GTN row |
 
-CFLY is 84 units of cap_mim_m3_1, 30 x 30 um each. The kit's mismatch model gives one unit a sigma of 0.016 %, and the 84 separate units together 0.0017 %, which moves the slow-switching output resistance by about 0.013 ohm, so CFLY's process corner (plus and minus 12 %), not its matching, sets its spread. The extracted bottom plate (BOT) carries 1135 fF to VSS and 1240 fF to every net but TOP, 0.81 % of CFLY's 152.7 pF at tt, against the 1.1 pF that the schematic estimated. The top plate carries 150 fF to every net but BOT (0.10 %), against 0.35 pF estimated. These figures come from the extracted netlist of the core's configuration (design notes, section 5.3). Magic's extraction also counts each unit's metal4 plate over its own metal3 plate, which the MIM model already holds, so the simulated CFLY reads about 4 % large; that stands in signoff/pending with the core's row rerun by hand without it.
+CFLY is 84 units of cap_mim_m3_1, 30 x 30 um each. The kit's mismatch model gives one unit a sigma of 0.016 %, and the 84 separate units together 0.0017 %, which moves the slow-switching output resistance by about 0.013 ohm, so CFLY's process corner (plus and minus 12 %), not its matching, sets its spread. The extracted bottom plate (BOT) carries 1135 fF to VSS and 1240 fF to every net but TOP, 0.81 % of CFLY's 152.7 pF at tt, against the 1.1 pF that the schematic estimated. The top plate carries 150 fF to every net but BOT (0.10 %), against 0.35 pF estimated. These figures come from the extracted netlist of the core's configuration (design notes, section 5.3). Magic's extraction also counts each unit's metal4 plate over its own metal3 plate, which the MIM model already holds, so the simulated CFLY reads about 4 % large; that stands in signoff/pending with the core's row rerun outside CI without it.
 
 ## 4 Records outside CI
 
