@@ -92,10 +92,6 @@ XE3P GBP GY VIN VIN sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=4
 XE3N GBP GY VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 + ad=1.16 as=2.32 pd=8.6 ps=17.2
 
-* wire load estimates
-CWA1 A1 VSS 20f
-CWA2 A2 VSS 20f
-
 .ends shrydo_phase
 
 * ----------------------------------------------------------------------
