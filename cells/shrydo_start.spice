@@ -27,17 +27,6 @@ XMSVOUT VHIGH gate_vout VOUT VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=800 l=0.5 nf=8
 * supply ramp while VIN is still below the PMOS threshold.
 XCDEC VHIGH VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=12 $ 20 pF, a 4.5 pC booster pulse during the changeover
 
-* n-well capacitance estimate
-* The kit PMOS models leave out the n-well to substrate junction, so about
-* 3000 um2 of well on VHIGH is added here. Each added pF to VSS on VHIGH,
-* inside or outside the block, costs about 80 mV of shortfall on the ramp.
-CWELL VHIGH VSS 0.5p
-
-* wire load estimate
-CWVHIGH VHIGH     VSS 50f
-CWGVIN  gate_vin  VSS 20f
-CWGVOUT gate_vout VSS 20f
-
 * ----------------------------------------------------------------------
 * Comparator of VOUT against VIN
 * ----------------------------------------------------------------------
@@ -128,8 +117,5 @@ XMRUNN RUN RUNB VSS VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * all transistors are still below threshold.
 XCRUNB RUNB VIN sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 XCRUN  RUN  VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF
-
-* wire load estimate
-CWRUNB RUNB VSS 20f
 
 .ends shrydo_start
