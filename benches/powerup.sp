@@ -22,7 +22,7 @@ XDUT vin 0 vout en refclk ready shrydo
 
 .tran 0.2n {tstop} 0 1n
 .save v(vin) v(vout) v(ready) v(lev) v(xdut.clk)
-.save v(xdut.vhigh) v(xdut.xcore.top) v(xdut.xcore.bot) v(xdut.gtp)
+.save v(xdut.vhigh) v(xdut.xcore.top) v(xdut.xcore.nwt) v(xdut.xcore.bot) v(xdut.gtp)
 + v(xdut.xboost.la) v(xdut.xboost.lb) v(xdut.xboost.lc) v(xdut.run) v(xdut.runb)
 + v(xdut.gtn) v(xdut.xboost.bb) v(xdut.xboost.da) v(xdut.xboost.db) v(xdut.xboost.a1b)
 + v(xdut.xboost.a2b) v(xdut.gbn) v(xdut.gbp) v(xdut.gbs) v(xdut.a1) v(xdut.a2)
@@ -58,15 +58,33 @@ meas tran tl1 when v(xdut.clk)=$&vmid rise=1 td=$&tl
 meas tran tl2 when v(xdut.clk)=$&vmid rise=11 td=$&tl
 let late_error_pct = abs(10/(tl2 - tl1)/10e6 - 1)*100
 
-* PMOS sources and drains against their wells: every PMOS on VHIGH, and
-* MBP and MBS on VIN. The VIN-domain logic is driven inside its rails
-* and is not checked.
+* PMOS sources and drains against their wells: TOP and VOUT against
+* MTP's own well, every other PMOS on VHIGH against VHIGH, and MBP and
+* MBS on VIN. The VIN-domain logic is driven inside its rails and is not
+* checked.
+let bad = 0
 let fwd = v(xdut.xcore.bot) - v(vin)
-foreach node xdut.xcore.top vout vin xdut.gtp xdut.xboost.la xdut.xboost.lb xdut.xboost.lc xdut.xstart.diode_vin xdut.xstart.compare xdut.xstart.hyst_up xdut.xstart.compare_b xdut.xstart.compare_buf xdut.xstart.compare_buf_b xdut.xstart.vout_sel xdut.xstart.gate_vin xdut.xstart.gate_vout xdut.xstart.power_ok xdut.run xdut.runb
+foreach node xdut.xcore.top vout
+  let fnode = 0
+  let fnode = v($node) - v(xdut.xcore.nwt)
+  if length(fnode) = 1
+    let bad = bad + 1
+  end
+  let fwd = fwd + (fnode - fwd)*(fnode gt fwd)
+end
+foreach node vout vin xdut.gtp xdut.xboost.la xdut.xboost.lb xdut.xboost.lc xdut.xstart.diode_vin xdut.xstart.compare xdut.xstart.hyst_up xdut.xstart.compare_b xdut.xstart.compare_buf xdut.xstart.compare_buf_b xdut.xstart.vout_sel xdut.xstart.gate_vin xdut.xstart.gate_vout xdut.xstart.power_ok xdut.run xdut.runb
+  let fnode = 0
   let fnode = v($node) - v(xdut.vhigh)
+  if length(fnode) = 1
+    let bad = bad + 1
+  end
   let fwd = fwd + (fnode - fwd)*(fnode gt fwd)
   let fmax = vecmax(fnode)
   echo "forward bias at $node: $&fmax V"
+end
+if bad > 0
+  echo "junction check: $&bad nodes missing"
+  unlet fwd
 end
 let fwd_bias_v = vecmax(fwd)
 
@@ -77,10 +95,19 @@ let vhigh_short_v = vecmax(short)
 
 * n+ diffusions below VSS: the plates, the booster, the gate drives and
 * the start-up block's switching nodes
+let bad = 0
 let under = -v(xdut.xcore.bot)
 foreach node xdut.xcore.top xdut.gtn xdut.xboost.bb xdut.xboost.da xdut.xboost.db xdut.xboost.a1b xdut.xboost.a2b xdut.xboost.la xdut.xboost.lb xdut.xboost.lc xdut.gtp xdut.gbn xdut.gbp xdut.gbs xdut.a1 xdut.a2 xdut.xstart.compare xdut.xstart.compare_b xdut.xstart.compare_buf xdut.xstart.compare_buf_b xdut.xstart.vout_sel xdut.xstart.gate_vin xdut.xstart.gate_vout xdut.xstart.power_ok xdut.run xdut.runb
+  let unode = 0
   let unode = -v($node)
+  if length(unode) = 1
+    let bad = bad + 1
+  end
   let under = under + (unode - under)*(unode gt under)
+end
+if bad > 0
+  echo "below-VSS check: $&bad nodes missing"
+  unlet under
 end
 let below_vss_v = vecmax(under)
 

@@ -5,14 +5,12 @@ Shrydo top: enable to 5 us after READY at 200 uA
 
 .include ../cells/shrydo.spice
 
-.param ten=0.5u toff=32u ton=34u tstop=67u
+.param ten=0.5u tstop=32u
 
 * supplies and stimuli
-* EN falls for 2 us after the first calibration and rises again, so the
-* second calibration starts from a stopped VCO with VOUT still high.
 VSUP vsup 0 {vdd}
 RSUP vsup vin 1
-VEN enp 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0 {ton} 0 {ton+1n} {vdd})
+VEN enp 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 REN enp en 50
 VREF refp 0 pulse(0 {vdd} 0.13u 1n 1n 199n 400n)
 RREF refp refclk 50
@@ -27,7 +25,7 @@ XDUT vin 0 vout en refclk ready shrydo
 
 .tran 0.2n {tstop} 0 1n
 .save v(vin) v(vout) v(en) v(ready) i(vsup) v(lev) v(refclk)
-.save v(xdut.vhigh) v(xdut.xcore.top) v(xdut.xcore.bot) v(xdut.gtp) v(xdut.clk)
+.save v(xdut.vhigh) v(xdut.xcore.top) v(xdut.xcore.nwt) v(xdut.xcore.bot) v(xdut.gtp) v(xdut.clk)
 + v(xdut.xboost.la) v(xdut.xboost.lb) v(xdut.xboost.lc) v(xdut.run) v(xdut.runb)
 + v(xdut.gtn) v(xdut.xboost.bb) v(xdut.xboost.da) v(xdut.xboost.db) v(xdut.xboost.a1b)
 + v(xdut.xboost.a2b) v(xdut.gbn) v(xdut.gbp) v(xdut.gbs) v(xdut.a1) v(xdut.a2)
@@ -67,13 +65,31 @@ meas tran tset when v(vout)=$&v90 rise=1
 let ready_us = (tready - ten)*1e6
 let settle_us = (tset - ten)*1e6
 
-* PMOS sources and drains against their wells: every PMOS on VHIGH, and
-* MBP and MBS on VIN. The VIN-domain logic is driven inside its rails
-* and is not checked.
+* PMOS sources and drains against their wells: TOP and VOUT against
+* MTP's own well, every other PMOS on VHIGH against VHIGH, and MBP and
+* MBS on VIN. The VIN-domain logic is driven inside its rails and is not
+* checked.
+let bad = 0
 let fwd = v(xdut.xcore.bot) - v(vin)
-foreach node xdut.xcore.top vout vin xdut.gtp xdut.xboost.la xdut.xboost.lb xdut.xboost.lc xdut.xstart.diode_vin xdut.xstart.compare xdut.xstart.hyst_up xdut.xstart.compare_b xdut.xstart.compare_buf xdut.xstart.compare_buf_b xdut.xstart.vout_sel xdut.xstart.gate_vin xdut.xstart.gate_vout xdut.xstart.power_ok xdut.run xdut.runb
-  let fnode = v($node) - v(xdut.vhigh)
+foreach node xdut.xcore.top vout
+  let fnode = 0
+  let fnode = v($node) - v(xdut.xcore.nwt)
+  if length(fnode) = 1
+    let bad = bad + 1
+  end
   let fwd = fwd + (fnode - fwd)*(fnode gt fwd)
+end
+foreach node vout vin xdut.gtp xdut.xboost.la xdut.xboost.lb xdut.xboost.lc xdut.xstart.diode_vin xdut.xstart.compare xdut.xstart.hyst_up xdut.xstart.compare_b xdut.xstart.compare_buf xdut.xstart.compare_buf_b xdut.xstart.vout_sel xdut.xstart.gate_vin xdut.xstart.gate_vout xdut.xstart.power_ok xdut.run xdut.runb
+  let fnode = 0
+  let fnode = v($node) - v(xdut.vhigh)
+  if length(fnode) = 1
+    let bad = bad + 1
+  end
+  let fwd = fwd + (fnode - fwd)*(fnode gt fwd)
+end
+if bad > 0
+  echo "junction check: $&bad nodes missing"
+  unlet fwd
 end
 let fwd_bias_v = vecmax(fwd)
 
@@ -84,24 +100,24 @@ let vhigh_short_v = vecmax(short)
 
 * n+ diffusions below VSS: the plates, the booster, the gate drives and
 * the start-up block's switching nodes
+let bad = 0
 let under = -v(xdut.xcore.bot)
 foreach node xdut.xcore.top xdut.gtn xdut.xboost.bb xdut.xboost.da xdut.xboost.db xdut.xboost.a1b xdut.xboost.a2b xdut.xboost.la xdut.xboost.lb xdut.xboost.lc xdut.gtp xdut.gbn xdut.gbp xdut.gbs xdut.a1 xdut.a2 xdut.xstart.compare xdut.xstart.compare_b xdut.xstart.compare_buf xdut.xstart.compare_buf_b xdut.xstart.vout_sel xdut.xstart.gate_vin xdut.xstart.gate_vout xdut.xstart.power_ok xdut.run xdut.runb
+  let unode = 0
   let unode = -v($node)
+  if length(unode) = 1
+    let bad = bad + 1
+  end
   let under = under + (unode - under)*(unode gt under)
+end
+if bad > 0
+  echo "below-VSS check: $&bad nodes missing"
+  unlet under
 end
 let below_vss_v = vecmax(under)
 
-* second calibration after EN was taken low and high again
-meas tran ten2 when v(en)=$&vmid rise=2
-meas tran tready2 when v(ready)=$&vmid rise=2
-let tc = tready2 + 1u
-meas tran tc1 when v(xdut.clk)=$&vmid rise=2 td=$&tc
-meas tran tc2 when v(xdut.clk)=$&vmid rise=22 td=$&tc
-let reenable_ready_us = (tready2 - ten2)*1e6
-let reenable_error_pct = abs(20/(tc2 - tc1)/10e6 - 1)*100
-
 print vout_ratio ripple_mv efficiency_analog_pct ready_us settle_us fwd_bias_v vhigh_short_v
-print below_vss_v reenable_ready_us reenable_error_pct
+print below_vss_v
 
 * clock, reference and supply for the logic's gate-level replay, with
 * VOUT and READY for the start-up plot

@@ -27,8 +27,42 @@ XMBS BOT GBS VIN VIN sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 nf=4
 XMTN TOP GTN VIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=260 l=0.5 nf=26
 + ad=37.7 as=40.6 pd=267.5 ps=288.1
 * MTP: 46 ohm at ss_cold with VSG = VOUT (7.4 kohm um)
-XMTP TOP GTP VOUT VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16
+XMTP TOP GTP VOUT NWT sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16
 + ad=23.2 as=26.1 pd=164.6 ps=185.2
+
+* ----------------------------------------------------------------------
+* MTP's well
+* ----------------------------------------------------------------------
+
+* Each transfer lifts TOP above VOUT by the transfer current times MTP's
+* on-resistance, 0.5 V or more while VOUT lags 2 x VIN, so MTP has a
+* well of its own, NWT, that follows TOP while TOP is above VOUT and
+* sits on VHIGH otherwise.
+
+* MWT passes TOP onto the well. Its gate sits one replica Vsg below the
+* well, so it carries twice the replica's 1 uA while TOP is below the
+* well and about 300 times more once TOP is 0.2 V above it. Gated from
+* GTP, it pulled the well down to TOP at every phase-2 start, 0.96 V
+* under VOUT, and gated from a replica on VOUT it still conducted from
+* the well whenever TOP fell, 0.72 V under VOUT.
+XMWT NWT GWT TOP NWT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+* replica of MWT at half its width, biased by about 1 uA from VIN
+XMWR GWT GWT NWT NWT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMWS GWT VIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+* holds GWT on the well against MWT's gate charge when TOP steps by VIN
+XCWT GWT NWT sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* MWV ties the well to VHIGH while TOP is at VIN in phase 1. At 10 um
+* the falling GTP edge pulled the well 0.4 V under VOUT through MTP's
+* gate, and a 0.8 pF capacitor on the well against it kept the well
+* 0.55 V behind TOP, so MWV is wide instead.
+XMWV NWT TOP VHIGH NWT sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74
+* RWT: 23 kohm holds the well on VHIGH while nothing switches, as on a
+* supply ramp, with 20 mV of lag at 1 V/us
+XRWT VHIGH NWT VSS sky130_fd_pr__res_high_po_0p35 l=25
 
 * ----------------------------------------------------------------------
 * Capacitors

@@ -428,3 +428,24 @@ The first whole CI run with the planted DAC fault failed the fault instead of ca
 7.10 Clock edge on the start of a code's window
 -----------------------------------------------
 In the first calibration sweep the point at 125 C and 1.8 V failed with no clock at code 30. A clock edge fell exactly on the start of that code's measuring window, and ngspice placed the crossing up to one time step before it, so the measure found an edge outside the window. The sweep now starts such a window 10 ns later and measures again, and all 15 points were measured in the sweep that followed.
+
+8 MTP's well under supply and load disturbances
+===============================================
+
+The failures below were met while mending the forward bias of the top plate into MTP's well (design review, section 11). The figures come from the disturb bench at tt, run outside CI on the schematic with the extracted plate parasitics of section 5.3 added to the core (1.2 pF from BOT and 0.15 pF from TOP to VSS), because the schematic core has none and its floating plates were kicked 0.35 V further at every phase change.
+
+8.1 Top plate above VHIGH under a load step
+-------------------------------------------
+With MTP's well on VHIGH, the 1 mA load step of the disturb bench put TOP 0.59 V above the well in every cycle of the overload (0.57 V on the extracted core). Each transfer lifts TOP above VOUT by the transfer current times MTP's on-resistance, and with VOUT 0.6 V short of 2 x VIN that exceeds any margin. MTP was given a well of its own, NWT, which follows TOP while TOP is above it and sits on VHIGH otherwise (sections 8.2 to 8.4).
+
+8.2 Well pulled down through a switch gated from GTP
+----------------------------------------------------
+The first selector passed TOP onto NWT through a PMOS gated from GTP, so that it conducted with MTP. MTP closes before MBP, while TOP is still near VIN, and that PMOS then pulled the well down towards TOP at every phase-2 start. VOUT stood 0.96 V above NWT. The switch must conduct only while TOP is above the well, so its gate was taken from a replica instead.
+
+8.3 Replica referenced to VOUT
+------------------------------
+A replica diode from VOUT put the switch's gate one Vsg below VOUT. Without a capacitor on that gate, TOP's step of VIN at each phase change kicked it up by 0.7 V through the switch's own gate capacitance, so the switch never conducted and TOP stood 0.58 V above the well. With 0.5 pF from the gate to VOUT the switch followed TOP, but a PMOS conducts from whichever terminal is higher, so it still drained the well into TOP whenever TOP fell below the well, and VOUT stood 0.72 V above NWT. The replica now hangs from the well itself, so the switch carries only the replica's current while TOP is below the well and grows exponentially once TOP rises above it.
+
+8.4 Well pulled down through MTP's gate
+---------------------------------------
+With the replica on the well, VOUT still stood 0.41 V above NWT during the overload, at the falling GTP edge, because MTP's gate capacitance pulls the lightly loaded well down before MTP's channel forms. A 0.8 pF capacitor from NWT to VOUT held it (0.09 V), but the well then lagged TOP by 0.55 V at each transfer. MWV, which ties the well to VHIGH while TOP is low, was widened from 10 to 40 um and MWT from 10 to 20 um instead, with no capacitor on the well. The disturb bench then gave 0.28 V from TOP, 0.32 V from VOUT and 0.20 V from BOT at tt.

@@ -417,3 +417,85 @@ The plan of the model of the doubler's losses, its bench, the flow of the calibr
      - minor
      - The datasheet's table gives each figure's source and run, and the area comes from the drawn layout.
      - doc/datasheet.rst, sections 4 and 9.
+
+11 Review of MTP's own well
+===========================
+
+The top plate forward-biased MTP's well (VHIGH) by 0.50 to 0.72 V on slow supply ramps, under a 1 mA overload, in an output short and as VIN stepped back up, because each transfer lifts TOP above VOUT by the transfer current times MTP's on-resistance while VOUT lags 2 x VIN. The change gives MTP a well of its own, NWT, held at the higher of TOP and VHIGH by a switch from TOP, a switch from VHIGH and a resistor to VHIGH. It was reviewed by reading before any design work, with the plan of a switch from TOP gated from GTP. The findings are listed in the table below. The design that followed changed that switch's gate (design notes, section 8), and W1 to W5 still apply to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - On a supply ramp nothing drives NWT before the first phase 2, so it charges only through a forward-biased junction, about 0.65 V at tt and 0.80 V at ss_cold for 1 pF at 0.9 V/us.
+     - serious
+     - RWT, about 23 kohm of res_high_po_0p35 from VHIGH, holds the well on VHIGH while nothing switches, with about 20 mV of lag at 1 V/us.
+     - junction_forward_bias_powerup (2 us ramp) at every corner, with TOP and VOUT judged against NWT; the ramps of ``make disturbances``.
+   * - W2
+     - As VIN falls, VOUT stands above 2 x VIN and the current through MTP reverses, so TOP sits below VOUT. A switch that ties NWT to TOP then forward-biases VOUT's diffusion, and BOT floats above VIN while MTP closes first (0.41 V for a fall from 1.95 to 1.6 V in 0.44 us at ff). The planned 0.3 V steps in 1 us give about 0.17 V and cannot show it.
+     - minor
+     - The switch from TOP now conducts only while TOP is above the well (design notes, section 8.3), so a reverse current leaves NWT on VHIGH. BOT above VIN is not mended. The datasheet limits the supply's fall to 0.5 V/us, where the review puts BOT at 0.31 V.
+     - disturb_junction at every corner (BOT, TOP and VOUT); the datasheet's operating conditions.
+   * - W3
+     - In an output short MTP closes with TOP at VIN and VOUT near 0, so BOT is pulled to -0.49 V, and VHIGH sags below VIN. The change mends neither.
+     - minor
+     - None in this change. The short is recorded with its junction, below-VSS and VHIGH figures, and stands in signoff/pending where it misses 0.4 V.
+     - ``make disturbances`` (short through 10 ohm for 2 us at tt, ss_cold and ff_hot).
+   * - W4
+     - NWT is a high-impedance well. About 150 uA of electron current collected into it in a dead time forward-biases TOP and VOUT by 0.6 V and turns on the vertical PNP, beside n+ nodes that go below VSS.
+     - serious
+     - The selector's PMOS and MTP each sit inside a grounded thick-oxide p+ ring, as before. An n-well ring on VIN between NWT and the n+ switches is not drawn yet, because MTN sits 5.6 um below MTP's ring. It stands in signoff/pending.
+     - drc and lvs of signoff/shrydo_core.toml for the p+ rings; ngspice has no substrate model, so no bench shows the injection.
+   * - W5
+     - After VIN steps back up, VOUT recovers with a time constant of about 0.57 us, so a recovery figure taken within 1.2 us of the edge fails.
+     - minor
+     - The disturb bench takes VOUT 3 to 4 us after VIN returns and 3 to 4 us after the load step ends.
+     - disturb_recovery at every corner.
+
+12 Review of the floorplans of the VCO, phase generator and start-up block
+==========================================================================
+
+The floorplans of the three blocks still schematic were reviewed by reading before any was drawn, against the matching that the plan asks of each. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A ring drawn with a metal2 riser from every terminal to a metal3 channel adds at least 2.7 fF to each ring node and 2.6 fF on a 30 um ring5 return, about 16 fF against 38 fF of device load, which scales the frequency by about 0.70 and drops code 31 to 8.2 to 8.6 MHz against 10.5 MHz.
+     - serious
+     - The stages are joined locally in li1 and metal1, in shared well strips, in the folded order 1, 5, 2, 4, 3, and the schematic carries an estimate of the ring wiring.
+     - trim_high and trim_low of signoff/shrydo_vco.toml on the extracted VCO; trim rows of the whole circuit with the extracted VCO.
+   * - P2
+     - With snake on, the kit's resistor generator takes l as one segment and adds about 1 um a bend, so segments of about 100 um miss netgen's 1 % on l. The generator draws no dummies, and dummies outside each generator's own ring do nothing.
+     - minor
+     - Segment lengths fitted to the extracted length, resistors drawn without their own rings inside one shared grounded ring, and a dummy strip at the segment pitch at each end.
+     - lvs of signoff/shrydo_vco.toml and signoff/shrydo_start.toml; por_release on the extracted start-up block.
+   * - P3
+     - The 68 DAC units hold two odd groups (37 base units, 1 bit-0 unit), so no mirror-symmetric order exists.
+     - minor
+     - Bit 0 and one base unit sit either side of the centre, bits 1 to 4 are mirror-symmetric, the dummies sit next to the end units and the diode halves outside them.
+     - lvs of signoff/shrydo_vco.toml; trim_step over mismatch.
+   * - P4
+     - XCDEC's 12 units of 30 x 28 um do not fit in one row along a 250 um edge.
+     - minor
+     - Two rows of six, 192 x 58 um.
+     - drc of signoff/shrydo_start.toml.
+   * - P5
+     - One n-well and ring per VHIGH PMOS gives about 810 um of well perimeter, about 0.74 pF in silicon against the 0.5 pF estimated, and each pF on VHIGH costs about 80 mV of shortfall on the supply ramp.
+     - minor
+     - The four selector switches and both gate drivers share one well and the other VHIGH PMOS a second, 502 um of perimeter in all. The extraction holds the wells' area capacitance (338 fF of the 355 fF from VHIGH to VSS), so the schematic's estimate was removed.
+     - vhigh_shortfall_powerup and selector_shortfall on the extracted start-up block.
+
+The review found no fault in the selector's current density (each 1.5 ns pulse of 3 mA averages 0.09 mA/um in its 1 um metal3 track against the kit's 6.8 mA/um at 90 C), in the guard rings of the 5 V PMOS on VHIGH, in the centroids of the comparator's common-gate pair and sinks, in the resistor values (within 11 % of the netlist's comments), or in the phase generator, whose side-by-side delays track and whose wiring can only lengthen the bottom-switch gap.

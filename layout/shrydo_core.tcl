@@ -118,7 +118,7 @@ array set family {
 
 # name  generator               family  finger_w  l     nf  center_y  gate  drain  source  ring
 set switches {
-    MTP  pfet_g5v0d10v5          hv_p    10        0.5   16  385       GTP   TOP    VOUT    VHIGH
+    MTP  pfet_g5v0d10v5          hv_p    10        0.5   16  385       GTP   TOP    VOUT    NWT
     MTN  nfet_g5v0d10v5          hv_n    10        0.5   26  365       GTN   TOP    VIN     VSS
     MBS  pfet_01v8_hvt           lv_p    6         0.15  4   345       GBS   BOT    VIN     VIN
     MBP  pfet_01v8_hvt           lv_p    10        0.15  36  330       GBP   BOT    VIN     VIN
@@ -139,7 +139,11 @@ snap internal
 set trunk_x(VSS)   [lindex $vss_trunk 0]
 set trunk_x(VIN)   [lindex $vin_trunk 0]
 set trunk_x(VOUT)  [lindex $vout_riser 0]
-set trunk_x(VHIGH) 0
+# spines of MTP's well selector in the channel left of the switches
+set spine_x(NWT)   23.0
+set spine_x(GWT)   24.5
+set spine_x(VHIGH) 26.0
+set trunk_x(NWT)   [expr {$spine_x(NWT) - 0.3}]
 set top_straps {}
 set bot_straps {}
 
@@ -220,7 +224,7 @@ rect m2 $trunk_x(VSS) [expr {$bottom - 0.25}] [expr {$left + 0.06}] [expr {$bott
 
 set column_top [expr {[lindex [well_box MTP 1.6] 3] + 1.0}]
 rect m3 [lindex $vss_trunk 0] [lindex $vss_bus 0] [lindex $vss_trunk 1] $column_top
-rect m3 [lindex $vin_trunk 0] 300 [lindex $vin_trunk 1] 375
+rect m3 [lindex $vin_trunk 0] 228 [lindex $vin_trunk 1] 375
 
 # every m2 line that ends on a trunk lands through a via2 across it
 proc land {trunk y1 y2} {
@@ -324,13 +328,192 @@ for {set x 2.0} {$x < $right_edge - 4.0} {set x [expr {$x + 10.0}]} {
 }
 
 # ----------------------------------------------------------------------
+# MTP's well selector
+# ----------------------------------------------------------------------
+
+# The selector sits below the switches. Its nets run on metal3 spines in
+# the channel left of the switches, TOP comes down on metal4 beside the
+# plate connections, and MTP's ring joins the NWT spine.
+proc spine_via {net y} {
+    global spine_x
+    set x $spine_x($net)
+    rect m2 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# m2 line from x to a spine on the left, or to the TOP spine on the right
+set top_spine_x 50.5
+proc hook {net x y} {
+    global spine_x top_spine_x
+    if {$net == "TOP"} {
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$top_spine_x + 0.3}] [expr {$y + 0.25}]
+        rect m3 [expr {$top_spine_x - 0.3}] [expr {$y - 0.3}] [expr {$top_spine_x + 0.3}] [expr {$y + 0.3}]
+        rect via2 [expr {$top_spine_x - 0.14}] [expr {$y - 0.14}] [expr {$top_spine_x + 0.14}] [expr {$y + 0.14}]
+        rect via3 [expr {$top_spine_x - 0.16}] [expr {$y - 0.16}] [expr {$top_spine_x + 0.16}] [expr {$y + 0.16}]
+    } else {
+        rect m2 [expr {$spine_x($net) - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.25}]
+        spine_via $net $y
+    }
+}
+
+# name  generator        finger_w  l    nf  center_y  gate  drain  source  ring
+set selector {
+    MWV  pfet_g5v0d10v5  10        0.5  4   288       TOP   NWT    VHIGH   NWT
+    MWT  pfet_g5v0d10v5  10        0.5  2   270       GWT   NWT    TOP     NWT
+    MWR  pfet_g5v0d10v5  10        0.5  1   252       GWT   GWT    NWT     NWT
+}
+set selector_x 36.0
+
+foreach {name generator finger_w length nf center_y gate drain source ring} $selector {
+    set kind [expr {[string match pfet* $generator] ? "hv_p" : "hv_n"}]
+    lassign $family($kind) - pad_offset ring_dx ring_dy well_margin
+    set pitch [expr {$length + 0.29}]
+    set ring_half_x [expr {$nf * $pitch / 2.0 + $ring_dx}]
+    set ring_half_y [expr {$finger_w / 2.0 + $ring_dy}]
+    set geometry($name) [list $selector_x $center_y $ring_half_x $ring_half_y $well_margin]
+    place [magic::gencell_makecell sky130::sky130_fd_pr__$generator \
+        w $finger_w l $length nf $nf guard 1 full_metal 1] $selector_x $center_y
+
+    # gate bars joined left of the ring
+    set half_w   [expr {$finger_w / 2.0}]
+    set join_x   [expr {$selector_x - $ring_half_x - 0.6}]
+    set bar_top  [expr {$center_y + $half_w + $pad_offset}]
+    set bar_bot  [expr {$center_y - $half_w - $pad_offset}]
+    foreach bar_y [list $bar_top $bar_bot] {
+        rect m1 [expr {$join_x - 0.13}] [expr {$bar_y - 0.115}] [expr {$selector_x + $nf * $pitch / 2.0}] [expr {$bar_y + 0.115}]
+    }
+    rect m1 [expr {$join_x - 0.13}] [expr {$bar_bot - 0.115}] [expr {$join_x + 0.13}] [expr {$bar_top + 0.115}]
+    via1 [expr {$join_x - 0.13}] [expr {$bar_top - 0.13}] [expr {$join_x + 0.13}] [expr {$bar_top + 0.13}]
+    hook $gate $join_x $bar_top
+
+    # sources on even columns strapped in the lower half, drains on odd
+    # columns in the upper half, each strap hooked from its left end or,
+    # for TOP, from its right end
+    foreach {first net sign} [list 0 $source -1 1 $drain 1] {
+        set y [expr {$center_y + $sign * 0.25 * $finger_w}]
+        set xs {}
+        for {set column $first} {$column <= $nf} {incr column 2} {
+            set x [expr {$selector_x + ($column - $nf / 2.0) * $pitch}]
+            via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            lappend xs $x
+        }
+        set left  [tcl::mathfunc::min {*}$xs]
+        set right [tcl::mathfunc::max {*}$xs]
+        rect m2 [expr {$left - 0.13}] [expr {$y - 0.25}] [expr {$right + 0.13}] [expr {$y + 0.25}]
+        hook $net [expr {$net == "TOP" ? $right : $left}] $y
+    }
+
+    # body ring
+    set ring_bottom [expr {$center_y - $ring_half_y}]
+    ring_tap [expr {$selector_x - $ring_half_x}] $ring_bottom [expr {$selector_x + $ring_half_x}]
+    hook $ring [expr {$selector_x - $ring_half_x}] $ring_bottom
+}
+
+# MWS, the replica's sink. Its source joins its grounded ring in li, and
+# its drain leaves on metal3 below the finger, because the finger is too
+# short for three metal2 lines side by side.
+set mws_y 236.0
+lassign $family(hv_n) - pad_offset ring_dx ring_dy
+set pitch [expr {8.0 + 0.29}]
+set ring_half_x [expr {$pitch / 2.0 + $ring_dx}]
+set ring_half_y [expr {0.21 + $ring_dy}]
+place [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
+    w 0.42 l 8 nf 1 guard 1 full_metal 1] $selector_x $mws_y
+set source_x [expr {$selector_x - $pitch / 2.0}]
+set drain_x  [expr {$selector_x + $pitch / 2.0}]
+set ring_left [expr {$selector_x - $ring_half_x}]
+rect li $ring_left [expr {$mws_y - 0.085}] $source_x [expr {$mws_y + 0.085}]
+
+set join_x  [expr {$ring_left - 0.6}]
+set bar_top [expr {$mws_y + 0.21 + $pad_offset}]
+set bar_bot [expr {$mws_y - 0.21 - $pad_offset}]
+foreach bar_y [list $bar_top $bar_bot] {
+    rect m1 [expr {$join_x - 0.13}] [expr {$bar_y - 0.115}] $selector_x [expr {$bar_y + 0.115}]
+}
+rect m1 [expr {$join_x - 0.13}] [expr {$bar_bot - 0.115}] [expr {$join_x + 0.13}] [expr {$bar_top + 0.115}]
+via1 [expr {$join_x - 0.13}] [expr {$bar_top - 0.13}] [expr {$join_x + 0.13}] [expr {$bar_top + 0.13}]
+rect m2 $trunk_x(VIN) [expr {$bar_top - 0.25}] [expr {$join_x + 0.13}] [expr {$bar_top + 0.25}]
+land $vin_trunk [expr {$bar_top - 0.25}] [expr {$bar_top + 0.25}]
+
+via1 [expr {$drain_x - 0.13}] [expr {$mws_y - 0.13}] [expr {$drain_x + 0.13}] [expr {$mws_y + 0.13}]
+set low_y [expr {$mws_y - 3.0}]
+rect m2 [expr {$drain_x - 0.3}] [expr {$mws_y - 0.25}] [expr {$drain_x + 0.3}] [expr {$mws_y + 0.25}]
+rect m3 [expr {$drain_x - 0.3}] [expr {$low_y - 0.3}] [expr {$drain_x + 0.3}] [expr {$mws_y + 0.3}]
+rect via2 [expr {$drain_x - 0.14}] [expr {$mws_y - 0.14}] [expr {$drain_x + 0.14}] [expr {$mws_y + 0.14}]
+rect via2 [expr {$drain_x - 0.14}] [expr {$low_y - 0.14}] [expr {$drain_x + 0.14}] [expr {$low_y + 0.14}]
+rect m2 [expr {$drain_x - 0.3}] [expr {$low_y - 0.25}] [expr {$drain_x + 0.3}] [expr {$low_y + 0.25}]
+hook GWT $drain_x $low_y
+
+set ring_bottom [expr {$mws_y - $ring_half_y}]
+ring_tap $ring_left $ring_bottom [expr {$selector_x + $ring_half_x}]
+rect m2 $trunk_x(VSS) [expr {$ring_bottom - 0.25}] [expr {$ring_left + 0.06}] [expr {$ring_bottom + 0.25}]
+land $vss_trunk [expr {$ring_bottom - 0.25}] [expr {$ring_bottom + 0.25}]
+
+# one grounded thick-oxide ring around the three PMOS wells
+set boxes [lmap name {MWV MWT MWR} {well_box $name 1.6}]
+set left   [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]]
+set bottom [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]]
+set right  [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]]
+set top    [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]
+outer_ring mv $left $bottom $right $top
+rect m2 $trunk_x(VSS) [expr {$bottom - 0.25}] [expr {$left + 0.06}] [expr {$bottom + 0.25}]
+land $vss_trunk [expr {$bottom - 0.25}] [expr {$bottom + 0.25}]
+
+# RWT, one strip from the VHIGH spine to the NWT spine
+set rwt_x 46.0
+set rwt_l 25.0
+set rwt_y [expr {224.0 - $rwt_l / 2.0}]
+place [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+    l $rwt_l nx 1 guard 0 full_metal 1] $rwt_x $rwt_y
+foreach {net y} [list VHIGH [expr {$rwt_y + $rwt_l / 2.0 + 1.0}] NWT [expr {$rwt_y - $rwt_l / 2.0 - 1.0}]] {
+    rect m1 [expr {$rwt_x - 0.13}] [expr {$y - 0.86}] [expr {$rwt_x + 0.13}] [expr {$y + 0.86}]
+    via1 [expr {$rwt_x - 0.13}] [expr {$y - 0.16}] [expr {$rwt_x + 0.13}] [expr {$y + 0.16}]
+    hook $net $rwt_x $y
+}
+
+# CWT, GWT over NWT, its bottom plate reached on metal2
+foreach {name side center_y top_net bottom_net} {
+    CWT 16 170 GWT NWT
+} {
+    place [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side nx 1 ny 1] 38.0 $center_y
+    set m4_left [expr {38.0 - $side / 2.0 - 0.535}]
+    set m3_left [expr {38.0 - $side / 2.0 - 0.93}]
+
+    # top plate out to the left on metal4 and down onto its spine
+    set x $spine_x($top_net)
+    rect m4 [expr {$x - 0.3}] [expr {$center_y - 1.0}] [expr {$m4_left + 1.0}] [expr {$center_y + 1.0}]
+    rect m3 [expr {$x - 0.3}] [expr {$center_y - 0.3}] [expr {$x + 0.3}] [expr {$center_y + 0.3}]
+    rect via3 [expr {$x - 0.16}] [expr {$center_y - 0.16}] [expr {$x + 0.16}] [expr {$center_y + 0.16}]
+
+    # bottom plate through a metal3 tab left of the plate, clear of capm
+    set y [expr {$center_y - $side / 2.0 + 0.6}]
+    set tab_x [expr {$m3_left - 1.0}]
+    rect m3 [expr {$tab_x - 0.4}] [expr {$y - 0.4}] [expr {$m3_left + 0.2}] [expr {$y + 0.4}]
+    rect via2 [expr {$tab_x - 0.14}] [expr {$y - 0.14}] [expr {$tab_x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$spine_x($bottom_net) - 0.3}] [expr {$y - 0.25}] [expr {$tab_x + 0.3}] [expr {$y + 0.25}]
+    spine_via $bottom_net $y
+}
+
+# spines, the TOP spine from the drain straps down, and VHIGH to its pin
+set spine_top [expr {$ring_y(MTP) + 0.3}]
+rect m3 [expr {$spine_x(NWT) - 0.3}] 158.0 [expr {$spine_x(NWT) + 0.3}] $spine_top
+rect m3 [expr {$spine_x(GWT) - 0.3}] 160.0 [expr {$spine_x(GWT) + 0.3}] 277.0
+rect m3 [expr {$spine_x(VHIGH) - 0.3}] 220.0 [expr {$spine_x(VHIGH) + 0.3}] 292.0
+spine_via NWT $ring_y(MTP)
+rect m4 [expr {$top_spine_x - 0.5}] 260.0 [expr {$top_spine_x + 0.5}] [expr {$top_low + 0.5}]
+rect m4 [expr {$top_spine_x - 0.5}] $top_low $plate_left [expr {$top_low + 0.5}]
+set vhigh_y 228.0
+rect m2 0 [expr {$vhigh_y - 0.25}] [expr {$spine_x(VHIGH) + 0.3}] [expr {$vhigh_y + 0.25}]
+spine_via VHIGH $vhigh_y
+
+# ----------------------------------------------------------------------
 # Pins and net names
 # ----------------------------------------------------------------------
 
 pin VIN   m3 1 [lindex $vin_trunk 0] 300 [lindex $vin_trunk 1] 302
 pin VSS   m3 2 0 [lindex $vss_bus 0] [lindex $vss_trunk 1] [lindex $vss_bus 1]
 pin VOUT  m4 3 0 [lindex $vout_bus 0] 2 [lindex $vout_bus 1]
-pin VHIGH m2 4 0 [expr {$ring_y(MTP) - 0.25}] 1 [expr {$ring_y(MTP) + 0.25}]
+pin VHIGH m2 4 0 [expr {$vhigh_y - 0.25}] 1 [expr {$vhigh_y + 0.25}]
 set index 5
 foreach gate {GBN GBP GBS GTN GTP} {
     pin $gate m2 $index 0 [expr {$gate_y($gate) - 0.25}] 1 [expr {$gate_y($gate) + 0.25}]
@@ -348,4 +531,6 @@ label BOT c m3
 
 file mkdir build/gds
 gds write build/gds/shrydo_core.gds
+file mkdir build/lef
+lef write build/lef/shrydo_core.lef -hide
 quit -noprompt

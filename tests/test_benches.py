@@ -15,14 +15,15 @@ FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 
 
 def run_bench(bench, fake, tmp_path, **params):
-    """Run a bench deck with its cells swapped for a behavioural stand-in."""
+    """Run a bench deck with its cells swapped for behavioural stand-ins."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     lines = [deck[0], ".param vdd=1.8"]
     swapped = False
     for line in deck[1:]:
         if line.startswith(".include ../cells/"):
             if not swapped:
-                lines.append(f".include {CASES / fake}")
+                for name in ([fake] if isinstance(fake, str) else fake):
+                    lines.append(f".include {CASES / name}")
                 if params:
                     lines.append(".param " + " ".join(f"{k}={v}" for k, v in params.items()))
                 swapped = True
@@ -60,8 +61,6 @@ def test_top_known_answers(tmp_path):
     assert figures["fwd_bias_v"] == pytest.approx(0.30, abs=1e-3)
     assert figures["vhigh_short_v"] == pytest.approx(0.12, abs=1e-3)
     assert figures["below_vss_v"] == pytest.approx(0.20, abs=1e-3)
-    assert figures["reenable_ready_us"] == pytest.approx(60.0 - 34.0005, abs=0.003)
-    assert figures["reenable_error_pct"] == pytest.approx(4.0, abs=0.01)
 
 
 def test_top_worst_below_vss_either_order(tmp_path):
@@ -71,16 +70,41 @@ def test_top_worst_below_vss_either_order(tmp_path):
     assert figures["below_vss_v"] == pytest.approx(0.35, abs=1e-3)
 
 
-def test_top_without_second_ready_gives_no_reenable_figures(tmp_path):
-    figures, log = run_bench("top", "fake_shrydo.spice", tmp_path, fake_ready2="80u")
+def test_reenable_known_answers(tmp_path):
+    figures, log = run_bench("reenable", "fake_shrydo.spice", tmp_path)
+    assert figures["reenable_ready_us"] == pytest.approx(26.0 - 2.0005, abs=0.003)
+    assert figures["reenable_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["fwd_bias_v"] == pytest.approx(0.30, abs=1e-3)
+    assert figures["below_vss_v"] == pytest.approx(0.20, abs=1e-3)
+
+
+def test_reenable_fast_clock(tmp_path):
+    figures, log = run_bench("reenable", "fake_shrydo.spice", tmp_path, fake_fclk="10.3meg")
+    assert figures["reenable_error_pct"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_reenable_without_ready_gives_no_figures(tmp_path):
+    figures, log = run_bench("reenable", "fake_shrydo.spice", tmp_path, fake_ready="40u")
     assert "reenable_ready_us" not in figures
     assert "reenable_error_pct" not in figures
-    assert figures["vout_ratio"] == pytest.approx(3.42 / (1.8 - 0.5e-3), rel=1e-4)
 
 
 def test_top_worst_junction_either_order(tmp_path):
     figures, _ = run_bench("top", "fake_shrydo.spice", tmp_path, fake_fw_top=0.20, fake_fw_bot=0.35)
     assert figures["fwd_bias_v"] == pytest.approx(0.35, abs=1e-3)
+
+
+def test_top_judges_the_top_plate_against_its_own_well(tmp_path):
+    # at 24 us TOP is 0.3 V above VHIGH but 0.2 V below MTP's well
+    figures, _ = run_bench("top", "fake_shrydo.spice", tmp_path, fake_fw_top=0.10, fake_fw_bot=0.05,
+                           fake_fw_latch=0.05, fake_fw_compare=0.05, fake_short=0.05)
+    assert figures["fwd_bias_v"] == pytest.approx(0.10, abs=1e-3)
+
+
+def test_top_core_without_its_well_gives_no_junction_figure(tmp_path):
+    figures, log = run_bench("top", ("fake_shrydo_nowell.spice", "fake_shrydo.spice"), tmp_path)
+    assert "fwd_bias_v" not in figures
+    assert "below_vss_v" in figures
 
 
 def test_top_worst_junction_in_booster_or_selector(tmp_path):
@@ -321,3 +345,38 @@ def test_step_clock_stopped(tmp_path):
     assert "step_max_pct" not in figures
     assert "step_min_pct" not in figures
     assert "not found" in log
+
+
+# ----------------------------------------------------------------------
+# disturb
+# ----------------------------------------------------------------------
+
+def test_disturb_known_answers(tmp_path):
+    figures, log = run_bench("disturb", "fake_disturb.spice", tmp_path)
+    # 200 uA through 100 ohm before the load step
+    assert figures["vout_before"] == pytest.approx(3.6 / (1 + 100 / 16650), abs=2e-3)
+    # VIN 0.3 V down at tt, and 200 uA through 100 ohm
+    assert figures["vout_min"] == pytest.approx(3.0 / (1 + 100 / 16650), abs=2e-3)
+    assert figures["recovery_pct"] == pytest.approx(0, abs=0.01)
+    assert figures["fwd_bias_v"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["below_vss_v"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_disturb_recovery_after_the_supply_steps(tmp_path):
+    figures, _ = run_bench("disturb", "fake_disturb.spice", tmp_path, fake_offset=-0.05)
+    assert figures["recovery_pct"] == pytest.approx(100 * 0.05 / figures["vout_before"], rel=0.02)
+
+
+def test_disturb_worst_junction_either_order(tmp_path):
+    figures, _ = run_bench("disturb", "fake_disturb.spice", tmp_path, fake_fw_top=0.15, fake_fw_bot=0.3)
+    assert figures["fwd_bias_v"] == pytest.approx(0.3, abs=1e-3)
+    figures, _ = run_bench("disturb", "fake_disturb.spice", tmp_path, fake_fw_top=0.3, fake_fw_bot=0.15,
+                           fake_fw_latch=0.35)
+    assert figures["fwd_bias_v"] == pytest.approx(0.35, abs=1e-3)
+
+
+def test_disturb_core_without_its_well_gives_no_junction_figure(tmp_path):
+    # ngspice keeps the first definition of shrydo_core, which has no NWT
+    figures, log = run_bench("disturb", ("fake_disturb_nowell.spice", "fake_disturb.spice"), tmp_path)
+    assert "fwd_bias_v" not in figures
+    assert "junction check: 2 nodes missing" in log

@@ -40,8 +40,10 @@ XSTART VHIGH fake_start
 .ends shrydo
 
 .subckt fake_core VHIGH VIN
-* top plate above VHIGH at 20 us, bottom plate above VIN at 21 us
-BTOP TOP 0 v = (time > 20u && time < 20.1u) ? v(VHIGH) + fake_fw_top : v(VHIGH) - 1
+* MTP's well on VHIGH but for one step of 0.5 V at 24 us, top plate
+* above it at 20 us, bottom plate above VIN at 21 us
+BNWT NWT 0 v = (time > 24u && time < 24.1u) ? v(VHIGH) + 0.5 : v(VHIGH)
+BTOP TOP 0 v = (time > 20u && time < 20.1u) ? v(NWT) + fake_fw_top : (time > 24u && time < 24.1u) ? v(VHIGH) + 0.3 : v(VHIGH) - 1
 BBOT BOT 0 v = (time > 21u && time < 21.1u) ? v(VIN) + fake_fw_bot : (time > 16u && time < 16.1u) ? -fake_under_bot : 0
 .ends fake_core
 
