@@ -13,8 +13,8 @@ RTL      := rtl/shrydo_cal.sv
 
 LAYOUTS  := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: rtl logic reset layout layout-image sim test check crossings mismatch flow flow-figures slow-ramp core-rc \
-        load-regulation datasheet calsweep dac-mismatch
+.PHONY: rtl logic reset layout layout-image sim test check crossings mismatch flow flow-figures core-rc \
+        load-regulation datasheet calsweep dac-mismatch disturbances mim-overlap
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -45,15 +45,16 @@ $(BUILD)/tb/%.vvp: tb/%.sv $(RTL)
 
 layout: $(LAYOUTS)
 
-# Magic exits with 0 when its script stops on an error, so the GDS is
-# removed first and must exist afterwards
+# Magic exits with 0 when its script stops on an error, so the GDS and
+# the LEF abstract are removed first and must exist afterwards
 $(BUILD)/gds/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
-	@rm -f $@
+	@rm -f $@ $(BUILD)/lef/$*.lef
 	$(MAGIC) $< < /dev/null > $(BUILD)/gds/$*.log 2>&1
 	@test -s $@ || { tail -20 $(BUILD)/gds/$*.log; echo "layout: $@ was not written" >&2; exit 1; }
+	@test -s $(BUILD)/lef/$*.lef || { tail -20 $(BUILD)/gds/$*.log; echo "layout: $(BUILD)/lef/$*.lef was not written" >&2; exit 1; }
 
-layout-image: doc/shrydo_core_layout.png doc/shrydo_boost_layout.png
+layout-image: $(patsubst layout/%.tcl,doc/%_layout.png,$(wildcard layout/*.tcl))
 
 doc/%_layout.png: $(BUILD)/gds/%.gds doc/layout_image.py
 	$(KLAYOUT_PYTHON) doc/layout_image.py $< $@
@@ -130,11 +131,24 @@ crossings: rtl layout
 	  "signoff sim records/core_crossings.toml core_rout --corner $(CROSSINGS) --out $(BUILD)/records/core" \
 	  "signoff sim records/boost_crossings.toml boost_drive --corner $(CROSSINGS) --out $(BUILD)/records/boost"
 
-# Power-up on a 40 us supply ramp at tt, written to doc/slow_ramp.rst
-slow-ramp: rtl layout
-	$(RECORD) doc/slow_ramp.rst "Shrydo power-up on a slow supply ramp" \
-	  "The run below repeats the powerup bench at tt with VIN ramped from zero in 40 us and EN tied to VIN (records/slow_ramp.toml), with the core and the booster extracted and the rest schematic. The reset releases at 1.2 to 1.3 V, so the first window is counted on a rising supply. A status of 1 means that a row below failed." \
-	  "signoff sim records/slow_ramp.toml powerup --corner tt --out $(BUILD)/records/slow_ramp"
+# Supply ramps from 2 to 400 us and an output short, written to
+# doc/disturbances.rst
+disturbances: rtl layout
+	$(RECORD) doc/disturbances.rst "Shrydo under slow supply ramps and an output short" \
+	  "Run 1 repeats the powerup bench with VIN ramped from zero in 2, 10, 40, 100 and 400 us at tt and in 40 and 100 us at ss_cold and ff_hot, EN tied to VIN. Run 2 repeats the disturb bench with its load and supply steps off and VOUT shorted to VSS through 10 ohm for 2 us instead, the trim held, at tt, ss_cold and ff_hot. Every analog block is extracted except the VCO, which is schematic. The rows are those of records/disturbances.toml. A status of 1 means that a row below failed or had no figure." \
+	  "signoff sim records/disturbances.toml powerup -j $(JOBS) --out $(BUILD)/records/ramps" \
+	  "signoff sim records/disturbances.toml disturb -j $(JOBS) --out $(BUILD)/records/short"
+
+# The core's row and the whole circuit at ss_hot and ff_hot with the MIM
+# plates' own overlap taken out of the core's extraction, written to
+# doc/mim_overlap.rst
+mim-overlap: rtl layout flow
+	$(RECORD) doc/mim_overlap.rst "Shrydo core without the MIM plates' own overlap" \
+	  "Magic extracts each 30 x 30 um cap_mim_m3_1 unit's metal4 plate over its own metal3 plate, which the kit's MIM model already holds, so the core extraction that sign-off simulates reads CFLY and COUT about 4 % large. Run 1 extracts the core as sign-off does, run 2 takes 73.7 fF a unit off the wiring capacitance between each unit's nets (records/mim_overlap.py), run 3 repeats the core's own row on that netlist and run 4 the top bench at ss_hot and ff_hot, with every other drawn block extracted as in sign-off. A status of 1 means that a row below failed or had no figure." \
+	  "signoff extract signoff/shrydo_core.toml shrydo_core" \
+	  "python3 records/mim_overlap.py $(BUILD)/extracted/shrydo_core.spice $(BUILD)/extracted/shrydo_core_nooverlap.spice" \
+	  "signoff sim records/mim_overlap.toml core_rout --corner tt,ss_cold,ff_hot --out $(BUILD)/records/mim_overlap_core" \
+	  "signoff sim records/mim_overlap.toml top --corner ss_hot,ff_hot --out $(BUILD)/records/mim_overlap_top"
 
 # The model bench on the core extracted with resistance, written to
 # doc/core_rc.rst

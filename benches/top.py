@@ -11,8 +11,7 @@ import command  # noqa: E402
 import replay   # noqa: E402
 
 FIGURES = ("vout_ratio", "ripple_mv", "efficiency_analog_pct", "ready_us", "settle_us",
-           "fwd_bias_v", "vhigh_short_v", "below_vss_v", "reenable_ready_us",
-           "reenable_error_pct")
+           "fwd_bias_v", "vhigh_short_v", "below_vss_v")
 
 
 # ----------------------------------------------------------------------

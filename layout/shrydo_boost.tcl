@@ -350,4 +350,6 @@ foreach channel {mtn mtp} {
 
 file mkdir build/gds
 gds write build/gds/shrydo_boost.gds
+file mkdir build/lef
+lef write build/lef/shrydo_boost.lef -hide
 quit -noprompt
