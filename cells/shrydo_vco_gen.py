@@ -10,7 +10,7 @@ KG, KP, KN = "14.5", "11.5", "6"
 MPW, MPL, MNW, MNL = 1.0, 2.0, 1.0, 2.0
 
 # DAC base units, units per starver reference, reference resistor lengths (um)
-BASE = 37
+BASE = 45
 REFUNITS = 4
 RLA, RLB = 1470, 960
 
@@ -46,7 +46,7 @@ out.append(fet("xenbufp", "en_buf", "en_bar", "VIN", "VIN", P, 4, 0.3, "1 pF of 
 out.append(fet("xenbufn", "en_buf", "en_bar", "VSS", "VSS", N, 2, 0.3, "1 pF of kick in 3 ns"))
 
 title("Reference and gate line")
-out.append("* Two branches into the diode set the unit current, 2.3 uA / 45 at tt. Branch A")
+out.append("* Two branches into the diode set the unit current, 2.3 uA / 36 at tt. Branch A")
 out.append("* holds VIN - Vgs across its resistor. Branch B also drops a long PMOS Vgs, so")
 out.append("* it carries little at ss and cold and most at ff and hot, where the lower")
 out.append("* thresholds lengthen the starved edges and the ring needs more current for")
@@ -55,7 +55,7 @@ out.append(fet("xresswitch", "res_top", "en_bar", "VIN", "VIN", P, 1, 0.3, "Ron 
 out.append(line("xresa", ["res_top", "gate", "VSS"], "sky130_fd_pr__res_high_po_0p69", f"l={RLA}", "0.69 MOhm, wide for less CD spread"))
 out.append(fet("xrefp", "ref_b", "ref_b", "res_top", "VIN", P, 0.5, 4, "long, high Vt, sets B's turn-on"))
 out.append(line("xresb", ["ref_b", "gate", "VSS"], "sky130_fd_pr__res_high_po_0p69", f"l={RLB}", "0.45 MOhm, weight of B"))
-out.append(fet("xdiode", "gate", "gate", "VSS", "VSS", N, 320, 0.5, "ratio 45 to a unit, flat over corners"))
+out.append(fet("xdiode", "gate", "gate", "VSS", "VSS", N, 256, 0.5, "ratio 36 to a unit, flat over corners"))
 out.append(fet("xgateoff", "gate", "en_bar", "VSS", "VSS", N, 0.42, 0.3, "static, low leakage"))
 out.append("")
 out.append("* The gate line holds about 5 pF, and the diode alone settles it with a time")
@@ -66,14 +66,16 @@ out.append(cap("xkick1", "en_buf", "gate", float(KG), "balances landing over cor
 out.append(cap("xkick2", "en_buf", "gate", float(KG), "balances landing over corners"))
 out.append(cap("xkickp", "en_bar", "pgate", float(KP), "pulls pgate below its level"))
 out.append(cap("xkickn", "en_buf", "ngate", float(KN), "pushes ngate above its level"))
-out.append(line("cwgate", ["gate", "VSS", "30f"], "", "", "wire load estimate"))
 
 title("Bias DAC")
 out.append("* Every unit is its own instance, so each gets its own mismatch draw.")
-out.append("* Units sit in weak inversion at 51 nA, 2.2 % sigma each, which gives 0.37 LSB")
-out.append("* at 3 sigma on the MSB step. The base of 37 units keeps the step from code 0")
-out.append("* to 1 under 3 %, because the ring's frequency rises slightly faster than its")
-out.append("* current.")
+out.append("* Units sit in weak inversion at 64 nA, 2.2 % sigma each, which gives 0.37 LSB")
+out.append("* at 3 sigma on the MSB step. The drawn ring's wiring adds about 2.5 fF to each")
+out.append("* ring node and slows the ring by about 30 %, so a base of 45 units puts code")
+out.append("* 31 at 76/45 of code 0, and the diode's ratio raises the unit current to")
+out.append("* bring both ends back about 10 MHz. The step from code 0 to 1 is then under")
+out.append("* 2.5 %. These figures hold for the extracted layout; the schematic alone runs")
+out.append("* about 40 % faster.")
 out.append("")
 out.append("* The DAC sum is opened while disabled, so the unit drains sit at VSS. At EN")
 out.append("* rise they share charge with pgate and pull it down at once, before the")
@@ -109,8 +111,6 @@ for i in range(REFUNITS):
     out.append(fet(f"xnfeed{i+1}", "ngate", "pgate", "VIN", "VIN", P, MPW, MPL, "mirror unit"))
 for i in range(REFUNITS):
     out.append(fet(f"xndiode{i+1}", "ngate", "ngate", "VSS", "VSS", N, MNW, MNL, "mirror unit"))
-out.append(line("cwpgate", ["pgate", "VSS", "10f"], "", "", "wire load estimate"))
-out.append(line("cwngate", ["ngate", "VSS", "10f"], "", "", "wire load estimate"))
 
 title("Ring")
 out.append("* Disabled, the DAC is off, so pgate rises and ngate falls until the starvers")
