@@ -112,6 +112,8 @@ check: rtl layout flow test
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).check.log; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
+	echo "---- simulation minutes per bench ----"; \
+	python3 records/ci_minutes.py $(patsubst signoff/%.toml,$(BUILD)/signoff/%,$(CONFIGS)) || status=1; \
 	exit $$status
 
 # ----------------------------------------------------------------------

@@ -99,7 +99,7 @@ The efficiency at the other corners was 72.18 % (tt), 75.76 % (ss_cold) and 74.1
 5 Calibrated clock
 ==================
 
-The pump clock is trimmed by a 5-bit DAC that sets the VCO's bias to I_U (37 + code), so one code moves the clock by 1.5 to 2.9 %. The logic counts rising VCO edges over 12 reference periods (48 at 10 MHz, one count being 2.1 %), keeps a bit while the count is at most 48, and after READY sums four windows and steps the code by one when the sum leaves 188 to 196, or at once when one window leaves 45 to 51.
+The pump clock is trimmed by a 5-bit DAC that sets the VCO's bias to I_U (45 + code), so one code moves the clock by 1.4 to 2.4 % on the extracted VCO. The logic counts rising VCO edges over 12 reference periods (48 at 10 MHz, one count being 2.1 %), keeps a bit while the count is at most 48, and after READY sums four windows and steps the code by one when the sum leaves 188 to 196, or at once when one window leaves 45 to 51.
 
 The clock's error before and after calibration is given in the table below. The clock bench calibrates the schematic VCO, loaded by the phase generator's input, against a REFCLK of 25 % duty. Its figures come from the CI run named in section 4.
 
@@ -206,29 +206,41 @@ The 7.13 pF between the plates is Magic's count of each unit's metal4 plate over
 9 Area
 ======
 
-The areas of the blocks are given in the table below. The core and the booster are drawn, and their outlines come from their layout. The logic is placed and routed by the flow, and its die is given. The VCO, the phase generator and the start-up block are not drawn, and their areas are estimates from their devices (four times the gate area of the transistors and 1.1 times the plate area of the MIM capacitors, plus 20 % for wiring).
+The areas of the blocks are given in the table below. Every analog block is drawn, and its outline comes from its layout. The logic is placed and routed by the flow, and its die is given. The blocks are not yet placed together in one layout, so the total is the sum of the outlines.
 
-==============  ======================  ===========  =========
+==============  ======================  ===========  =================
 Block           Outline                 Area         Source
-==============  ======================  ===========  =========
-shrydo_core     1467.9 x 430.1 um       0.631 mm2    drawn
+==============  ======================  ===========  =================
+shrydo_core     1467.9 x 430.1 um       0.6313 mm2   drawn
+shrydo_start    237.4 x 191.6 um        0.0455 mm2   drawn
+shrydo_vco      283.0 x 76.1 um         0.0216 mm2   drawn
 shrydo_boost    120.7 x 59.4 um         0.0072 mm2   drawn
+shrydo_phase    113.3 x 58.7 um         0.0066 mm2   drawn
 shrydo_cal      83.7 x 83.7 um          0.0070 mm2   placed and routed
-shrydo_start    none                    0.019 mm2    estimated
-shrydo_vco      none                    0.0070 mm2   estimated
-shrydo_phase    none                    0.0002 mm2   estimated
-total                                   0.672 mm2
-==============  ======================  ===========  =========
+total                                   0.7192 mm2
+==============  ======================  ===========  =================
 
-The total is over the 0.65 mm2 that the plan budgeted, mostly because the core's straps were widened to meet its output resistance (design notes, section 5.4). The drawn layouts are shown below (``make layout-image``).
+The total is 11 % over the 0.65 mm2 that the plan budgeted. The core's straps were widened to meet its output resistance (design notes, section 5.4), and the start-up block is larger than estimated because its PMOS on VHIGH sit in guarded wells and its decoupling takes two rows of MIM units. The drawn layouts are shown below (``make layout-image``).
 
 .. figure:: shrydo_core_layout.png
 
-   Drawn core: CFLY (84 units) and COUT (444 units) of cap_mim_m3_1 with the four switches, 1467.9 x 430.1 um.
+   Drawn core: CFLY (84 units) and COUT (444 units) of cap_mim_m3_1 with the four switches and MTP's well selector, 1467.9 x 430.1 um.
 
 .. figure:: shrydo_boost_layout.png
 
    Drawn booster, 120.7 x 59.4 um.
+
+.. figure:: shrydo_vco_layout.png
+
+   Drawn VCO: the DAC row with its interleaved units, the folded ring and the reference resistors, 283.0 x 76.1 um.
+
+.. figure:: shrydo_phase_layout.png
+
+   Drawn phase generator, 113.3 x 58.7 um.
+
+.. figure:: shrydo_start_layout.png
+
+   Drawn start-up block: the selector and comparator wells, the resistor group and the decoupling, 237.4 x 191.6 um.
 
 10 Calibration logic
 ====================

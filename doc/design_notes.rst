@@ -449,3 +449,75 @@ A replica diode from VOUT put the switch's gate one Vsg below VOUT. Without a ca
 8.4 Well pulled down through MTP's gate
 ---------------------------------------
 With the replica on the well, VOUT still stood 0.41 V above NWT during the overload, at the falling GTP edge, because MTP's gate capacitance pulls the lightly loaded well down before MTP's channel forms. A 0.8 pF capacitor from NWT to VOUT held it (0.09 V), but the well then lagged TOP by 0.55 V at each transfer. MWV, which ties the well to VHIGH while TOP is low, was widened from 10 to 40 um and MWT from 10 to 20 um instead, with no capacitor on the well. The disturb bench then gave 0.28 V from TOP, 0.32 V from VOUT and 0.20 V from BOT at tt.
+
+9 Phase generator layout
+========================
+
+The two long delays (XDL1 and XDL2) are drawn as the same translated pattern in one orientation in the bottom row, each followed by the NOR gate that it feeds, so both halves of the non-overlap loop are alike and D1 and D2 stay short. They share the row's VIN and VSS tracks, and their extracted inner nodes agree within 0.01 fF (6.42 and 6.43, 7.08 and 7.07, 6.49 and 6.48 fF). The short delays (XDL3 and XDL4) sit side by side in one orientation on one shared track (7.46 and 7.63 fF). The drivers of GBN, A1, GBS, GBP and A2 end their rows at the edge that faces the core. The block is 113.3 x 58.7 um and its extraction adds 670 fF of wiring. The bottom-switch gap on the extracted layout is 5.10, 7.56 and 4.45 ns at tt, ss_cold and ff_hot (VLOW high, the worst case), against 2.40, 3.27 and 2.25 ns on the schematic (signoff/shrydo_phase.toml).
+
+9.1 Dead time doubled by the first floorplan
+--------------------------------------------
+The first script placed both NOR gates left of the two delays. D1 then carried 45 fF, 10.8 fF of it coupling to P2 on the next track, and D2 22 fF, and the gap with VLOW low grew from 6.87 ns on the schematic to 12.0 ns at tt and 17.9 ns at ss_cold. Each delay is now followed by the NOR gate it feeds, with D1's loads placed over DL1's output, which brought D1 to 22.6 fF, D2 to 6.7 fF and the tt gap to 10.8 ns. Removing every wiring capacitor from the extracted netlist gives back the schematic's gaps exactly, and about half of the remaining lengthening is the generator's own gate pads (1.2 to 1.45 fF on each L = 2 um gate). A longer dead time only widens the gap.
+
+9.2 Ring ties missed with the bottom gate contact removed
+---------------------------------------------------------
+Drawing the L = 2 um devices with the generator's bottom gate contact turned off shrank the cell, the ring ties then missed the n+ rings, and LVS found six PMOS wells floating. Both contacts are kept and the gate rises from the top pad.
+
+10 Start-up block layout
+========================
+
+MDVOUT1, MDVIN and MDVOUT2 sit in that order in the PMOS row, directly over MKVOUT1, MKVIN and MKVOUT2 in the NMOS row, so both centroids fall on the diode device. The four selector switches and both switch drivers share one well on VHIGH and every other PMOS on VHIGH a second, each inside a grounded 0.6 um thick-oxide p+ ring 1.4 um outside it. XRBIAS (40 segments) and XRDET1 and XRDET2 (30 each) are the kit's snakes of 50 um segments in one row at 0.48 um spacing inside one grounded ring, with a dummy strip of the same outline at each end tied to VSS. XCDEC is two rows of six units. VIN, VHIGH and VOUT run on 1.5 um metal3 tracks with a via1 and a metal1 strap on every finger of the switches. The block is 237.4 x 191.6 um and its extraction adds 2668 fF of wiring, of which 338 fF is the two wells' area capacitance to the substrate, so the schematic's 0.5 pF well estimate was removed with the wire loads. The reset release on the extracted layout is 1.272, 1.338 and 1.194 V at tt, ss_cold and ff_hot (signoff/shrydo_start.toml), against 1.257, 1.322 and 1.181 V on the schematic.
+
+10.1 Snake length
+-----------------
+Segments sized by n l + n - 1 extracted 1.9 % short for XRBIAS (1962.1 against 2000 um), outside netgen's 1 %. Trial extractions fit n (l + 0.13) - 4.29 um, so 50 um segments are used, which extract as 2000.9 and 1499.6 um.
+
+10.2 Comparator nets merged in the shared channel
+-------------------------------------------------
+The PMOS row's metal2 risers falling into the shared channel overlapped the NMOS row's rising risers where the aligned comparator columns share x, and LVS merged compare into diode_vin. The row above now drops on metal4 from a stacked via.
+
+10.3 Open reset capacitors
+--------------------------
+The top plates of XCRUNB and XCRUN were open, because a via3 area on a 0.4 um track was 0.28 um tall and Magic wrote no cut. Narrow tracks now take a single via3, on a metal3 pad of 0.34 x 0.72 um for the minimum area, with 0.3 um metal4 risers clear of the ring taps.
+
+10.4 Switching point with the drawn wire
+----------------------------------------
+The comparator's output node carries about 30 fF of wire, and the selector's switching point moved from 16 to 23 mV on the schematic to 30 to 32 mV extracted, and to 43.4 mV over ten mismatch samples at tt (run outside CI), against the 50 mV row. Moving the comparator's nets to the middle of the channel cut the wire only from 31 to 30 fF, so the margin is smaller than the schematic's.
+
+11 VCO layout
+=============
+
+The 76 DAC units (nfet_01v8, 8 x 2 um, one generator instance each) stand in one row at a 3 um pitch. One base unit and bit 0 sit either side of the centre, and the other 44 base units and bits 1 to 4 are mirrored about it and spread evenly, so a linear gradient moves every bit alike. A dummy with every terminal on VSS stands next to each end unit, and each half of the reference diode (16 fingers) outside the dummies. The ring's stages are folded in the order 1, 5, 2, 4, 3 at a 3.4 um pitch, their gates and drains joined by li spines to three metal1 lanes 0.8 um apart, with the switches in shared well and tap strips, so that no ring node spans more than two pitches. The reference resistors (xresa, 15 segments, and xresb, 10) are one group at 0.48 um spacing with a dummy strip at each end, inside one shared grounded ring. The block is 283.0 x 76.1 um and its extraction adds 1391 fF of wiring, 2.3 to 3.2 fF on each ring node.
+
+11.1 Trim range lost to the ring's wiring
+-----------------------------------------
+The first layout, at a 5 um stage pitch with lanes 0.4 um apart, put about 3 fF on each ring node, half of it coupling between lanes, and code 31 fell to 9.18 MHz at tt against the 10.5 MHz row. Wider lanes, mirrors above and below the switches and a 3.4 um pitch brought the wiring to 2.3 to 3.2 fF, but code 31 still reached only 9.99 MHz at tt and 8.80 MHz at ss_cold. Much of what remains is the generator's own pads and the li spines, so the review's 1 fF a node was not reached. The DAC was re-centred instead: a base of 57 units met the rows at every corner, but mismatch gave 10.34 MHz at ss_cold, so the base became 45 units and the diode 256 um, which raises the unit current by about 25 %. The extracted VCO then runs code 0 at 7.97, 7.13 and 8.50 MHz and code 31 at 13.97, 12.00 and 15.11 MHz at tt, ss_cold and ff_hot (signoff/shrydo_vco.toml), and over ten mismatch samples at each of those corners (run outside CI) at most 8.77 MHz at code 0 and at least 11.51 MHz at code 31. The schematic alone now runs about 40 % fast (11.12 MHz at code 0 at tt), so the VCO is signed off only as drawn.
+
+11.2 Resistor length
+--------------------
+Magic extracts a snake as nx times l with nothing for the bends, so segments sized as (L - nx + 1)/nx made xresb read 950.31 um and fail LVS by 1.01 %. Segments of L/nx extract as 1468.26 and 959.31 um.
+
+11.3 Ring wire-load estimate refused by LVS
+-------------------------------------------
+An estimate of the ring's wiring (1 fF a node, 2 fF on ring5) was put into the schematic, and LVS stopped with "the schematic holds ideal elements, which can't be drawn". The extraction carries the wiring, so the estimate was taken out again.
+
+11.4 DRC of the first layout
+----------------------------
+The first layout failed on the DAC's upper tap strip too close to the dummies' gate contacts, the MIM top-plate via stack within 1.2 um of the bottom plate (capm.2b_a, capm.11) with its metal3 pad under minimum area, the ring inverters' lone metal1 gate pads under minimum area, a short mcon enclosure on the straps, and the resistor heads within 0.48 um of the guard ring (poly.9). Each was moved or enlarged.
+
+12 MTP's well selector layout
+=============================
+
+MWV, MWT and MWR stand one above the other below the core's switch column, each the kit's generator cell with its own n-tap ring on NWT, inside one grounded thick-oxide p+ ring. MWS, RWT and the 16 x 16 um capacitor CWT sit below them. Their nets run on three metal3 spines (NWT, GWT, VHIGH) in the channel left of the switches, and TOP comes down on a metal4 spine beside the plate connections. MTP's ring joins the NWT spine, and VHIGH's pin moved to the selector.
+
+12.1 Selector's p+ ring cut into MWV's well
+-------------------------------------------
+The first script took the p+ ring's outline from MWR's left edge and MWV's right edge, but MWV has four fingers and MWR one, so the ring cut into MWV's well (283 errors of diff/tap.20 and 148 of diff/tap.19). The outline is now the union of the three wells.
+
+12.2 Resistor terminals
+-----------------------
+RWT's metal was first placed 1.08 um inside the strip's ends, as in the start-up block's snakes, where it met only the resistor body, and both ends were open. The kit's single strip has its contacts 1 um beyond l/2 on either side of its centre. The strip's l is also the extracted length, so it is drawn at the schematic's 25 um.
+
+12.3 Contacts and via clearances
+--------------------------------
+The first selector layout also drew RWT's contacts as 1.6 um mcon bars (ct.1_b), put CWT's bottom-plate via2 within 0.1 um of the capacitor's capm (capm.8), and left MWS's drain via2 on a metal2 pad too small to enclose it (via2.4a). The generator's own metal covers the resistor's contacts, CWT's bottom plate is reached through a metal3 tab left of the plate, and the drain via2 has a pad of its own. The core then passed KLayout's and Magic's rules.

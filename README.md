@@ -1,10 +1,10 @@
 # Shrydo
 
-Shrydo is an on-chip charge-pump voltage doubler for SKY130. It turns a 1.6 to 1.95 V logic rail into an unregulated rail near 2 x VIN at 200 uA, with no external capacitors. A complementary four-switch core charges a 151 pF MIM flying capacitor to VIN in phase 1 and stacks it on VIN in phase 2, into 800 pF of on-chip output capacitance. The top-plate switches are driven from VHIGH, the higher of VIN and VOUT, which a comparator-steered well selector provides, and the NMOS top switch is bootstrapped to about 2 x VIN from its own capacitor so that it conducts from the first cycle. While VOUT is still below VIN, the phase generator closes the PMOS top switch as phase 1 ends, so the floating plates are never pulled below ground. The pump clock is a current-starved ring VCO with a 5-bit bias trim, which the calibration logic sets to 10 MHz against a 2.5 MHz reference after every enable and keeps tracking afterwards. The core and the booster are drawn from the kit's device generators, and every whole-circuit bench simulates their extracted layout. The logic is placed and routed by the kit's stock OpenROAD flow, and its gate-level netlist gives the logic's supply current. A Python model of the doubler's losses, characterised at each corner from block simulations, predicts VOUT, ripple and efficiency. The datasheet is doc/datasheet.rst.
+Shrydo is an on-chip charge-pump voltage doubler for SKY130. It turns a 1.6 to 1.95 V logic rail into an unregulated rail near 2 x VIN at 200 uA, with no external capacitors. A complementary four-switch core charges a 151 pF MIM flying capacitor to VIN in phase 1 and stacks it on VIN in phase 2, into 800 pF of on-chip output capacitance. The top-plate switches are driven from VHIGH, the higher of VIN and VOUT, which a comparator-steered well selector provides, and the NMOS top switch is bootstrapped to about 2 x VIN from its own capacitor so that it conducts from the first cycle. While VOUT is still below VIN, the phase generator closes the PMOS top switch as phase 1 ends, so the floating plates are never pulled below ground. The pump clock is a current-starved ring VCO with a 5-bit bias trim, which the calibration logic sets to 10 MHz against a 2.5 MHz reference after every enable and keeps tracking afterwards. Every analog block is drawn from the kit's device generators, and every whole-circuit bench simulates all five extracted. MTP, the top switch to VOUT, has a well of its own that follows the top plate through every transfer and rests on VHIGH, so the top plate never forward-biases it under an overload or a moving supply. The logic is placed and routed by the kit's stock OpenROAD flow, and its gate-level netlist gives the logic's supply current. A Python model of the doubler's losses, characterised at each corner from block simulations, predicts VOUT, ripple and efficiency. The datasheet is doc/datasheet.rst.
 
 ## 1 Block diagram
 
-The blocks and their main signals are shown below. Every analog block is a SPICE subcircuit under cells/, written by hand except the VCO, whose regular netlist is typed out by the script beside it. The logic is SystemVerilog under rtl/ and runs inside the whole-circuit transient through d_cosim. VHIGH also feeds the well of MTP in the core.
+The blocks and their main signals are shown below. Every analog block is a SPICE subcircuit under cells/, written by hand except the VCO, whose regular netlist is typed out by the script beside it. The logic is SystemVerilog under rtl/ and runs inside the whole-circuit transient through d_cosim. VHIGH also holds the well of MTP in the core between transfers.
 
 ```
   EN ------+            REFCLK
@@ -90,14 +90,25 @@ The drawn blocks' own rows are in section 3. Every row not met yet, and every pa
 
 ## 3 Drawn blocks
 
-The core and the booster are drawn by one Magic Tcl script each under layout/, from the kit's device generators with no router, and `make layout` writes their GDS. Each has a configuration of kind analog of its own (DRC, LVS, its row at tt, ss_cold and ff_hot, and a planted fault), and the whole-circuit configuration simulates their capacitance-only extraction in every bench. The figures below come from `signoff run signoff/shrydo_core.toml` and `signoff run signoff/shrydo_boost.toml` in the same CI run.
+Every analog block is drawn by one Magic Tcl script under layout/, from the kit's device generators with no router, and `make layout` writes its GDS and a LEF abstract. Each block has a configuration of kind analog of its own (DRC, LVS, extraction, its LEF, and its own row at tt, ss_cold and ff_hot), and the whole-circuit configuration simulates the capacitance-only extraction of all five in every bench. The figures below come from `signoff run` on each block's configuration (CI_RUN_PLACEHOLDER).
 
 | block | outline | area | DRC | LVS | own row | planted fault |
 |-------|---------|------|-----|-----|---------|---------------|
-| shrydo_core | 1467.9 x 430.1 um | 0.631 mm2 | 0 errors | match | output resistance at 10 MHz and 200 uA, at most 763 ohm (ff_hot) against 800 ohm | one CFLY top plate left open, caught by LVS |
-| shrydo_boost | 120.7 x 59.4 um | 0.0072 mm2 | 0 errors | match | GTN at 1.907 to 1.932 x VIN, GTP swing 1.000 x VHIGH | CBA at a tenth of its size, caught by the GTN row |
+DRAWN_ROWS_PLACEHOLDER
 
-CFLY is 84 units of cap_mim_m3_1, 30 x 30 um each. The kit's mismatch model gives one unit a sigma of 0.016 %, and the 84 separate units together 0.0017 %, which moves the slow-switching output resistance by about 0.013 ohm, so CFLY's process corner (plus and minus 12 %), not its matching, sets its spread. The extracted bottom plate (BOT) carries 1135 fF to VSS and 1240 fF to every net but TOP, 0.81 % of CFLY's 152.7 pF at tt, against the 1.1 pF that the schematic estimated. The top plate carries 150 fF to every net but BOT (0.10 %), against 0.35 pF estimated. These figures come from the extracted netlist of the core's configuration (design notes, section 5.3). Magic's extraction also counts each unit's metal4 plate over its own metal3 plate, which the MIM model already holds, so the simulated CFLY reads about 4 % large; that stands in signoff/pending with the core's row rerun outside CI without it.
+The calibration logic is placed and routed by the flow on a die of 7006.5 um2 (0.0070 mm2, `finish__design__die__area` of the flow's metrics), so the drawn IP, the five blocks and the logic, takes AREA_PLACEHOLDER against the 0.65 mm2 that the plan budgets. The blocks are not yet placed in one top-level layout.
+
+The matching that each block needs is drawn as below, and each layout's picture is doc/shrydo_BLOCK_layout.png (`make layout-image`).
+
+| block | matching drawn |
+|-------|----------------|
+| shrydo_core | CFLY's 84 units in one array of separate instances beside the switch column, bottom plates toward the switches; MTP, MBP and MBS and the well selector each inside a grounded p+ ring |
+| shrydo_boost | the A2 inverters beside the latch; the PMOS on VHIGH in one well inside a grounded thick-oxide p+ ring |
+| shrydo_vco | the 76 DAC units in one row, bits interleaved about the centre with one base unit and bit 0 either side of it, a dummy at each end and the reference diode's halves outside them; the ring folded 1, 5, 2, 4, 3; the reference resistors in one guarded group with an end dummy each side |
+| shrydo_phase | both long delays and both short delays side by side in one orientation, each delay next to the gate it feeds |
+| shrydo_start | the comparator's common-gate pair and its sinks interleaved about the diode device; the selector switches and drivers in one VHIGH well and the other VHIGH PMOS in a second, each inside a grounded thick-oxide p+ ring; the detector and bias resistors in one guarded group with an end dummy each side |
+
+CFLY is 84 units of cap_mim_m3_1, 30 x 30 um each. The kit's mismatch model gives one unit a sigma of 0.016 %, and the 84 separate units together 0.0017 %, which moves the slow-switching output resistance by about 0.013 ohm, so CFLY's process corner (plus and minus 12 %), not its matching, sets its spread. The extracted bottom plate (BOT) carries 1135 fF to VSS and 1240 fF to every net but TOP, 0.81 % of CFLY's 152.7 pF at tt, against the 1.1 pF that the schematic estimated. The top plate carries 150 fF to every net but BOT (0.10 %), against 0.35 pF estimated. These figures come from the extracted netlist of the core's configuration before MTP's well selector was added (design notes, section 5.3). Magic's extraction also counts each unit's metal4 plate over its own metal3 plate, which the MIM model already holds, so the simulated CFLY reads about 4 % large. That stands in signoff/pending, and `make mim-overlap` reruns the core's row and the whole circuit without it (section 4).
 
 ## 4 Records outside CI
 
@@ -110,7 +121,8 @@ Runs too long for CI are make targets whose output is committed under doc/, fail
 | `make load-regulation` | doc/load_regulation.rst, doc/load_regulation.csv, doc/ripple_spectrum.csv | the model from 0 to 400 uA at the locked corners, the whole circuit with the trim held at 0, 100, 200 and 400 uA at tt and ff_hot, and the spectrum of the model's ripple over 20,000 cycles at tt |
 | `make calsweep` | doc/calibration_sweep.rst, doc/calibration_sweep.csv | the VCO stepped through its 32 codes at tt over -40, 0, 27, 85 and 125 C and 1.6, 1.8 and 1.95 V, with the model's search and tracking on each code table |
 | `make dac-mismatch` | doc/dac_mismatch.rst | the same VCO bench with ten fixed-seed mismatch samples at tt, ff_hot and ss_hot |
-| `make slow-ramp` | doc/slow_ramp.rst | the powerup bench at tt on a 40 us supply ramp beside the 2 us one |
+| `make disturbances` | doc/disturbances.rst | the powerup bench on supply ramps of 2, 10, 40, 100 and 400 us at tt and of 40 and 100 us at ss_cold and ff_hot, and the disturb bench with VOUT shorted through 10 ohm for 2 us at tt, ss_cold and ff_hot |
+| `make mim-overlap` | doc/mim_overlap.rst | the core's own row at tt, ss_cold and ff_hot and the top bench at ss_hot and ff_hot with the MIM plates' own overlap taken out of the core's extraction |
 | `make core-rc` | doc/core_rc.rst | the model bench at the locked corners with the core extracted with resistance and capacitance |
 
 At the five crossings every binding row of the whole circuit, the core and the booster was met (doc/crossings.rst, extracted core and booster). Those runs predate the logic's gate-level replay, so they give no efficiency with the logic, and they ran the clock bench at 50 % duty with a separate 25 % case. The lowest VOUT was 1.893 x VIN at ss, 1.6 V, -40 C with low passives, which misses the 1.9 x VIN stretch row there; the calibrated clock stayed within 1.84 % while the untrimmed clock was up to 24.8 % off; and over the locked corners, six crossings and mismatch the VCO ran code 0 at 9.15 MHz at most and code 31 at 11.27 MHz at least. The five mismatch samples of the whole circuit at tt gave VOUT of 1.913 to 1.915 x VIN, ripple of 22.2 to 23.1 mV, READY 25.49 to 25.52 us after EN, and n+ nodes down to 0.359 V below VSS (doc/top_mismatch.rst).
@@ -130,12 +142,12 @@ The commands are listed in the table below.
 | command | what it does |
 |---------|--------------|
 | `make sim` | builds the logic and runs the whole circuit from enable at tt through signoff, printing its figures |
-| `make layout` | builds the GDS of every drawn block (build/gds/) from its Magic script in layout/ |
-| `make layout-image` | draws doc/shrydo_core_layout.png and doc/shrydo_boost_layout.png from the GDS with KLayout |
+| `make layout` | builds the GDS (build/gds/) and LEF abstract (build/lef/) of every drawn block from its Magic script in layout/ |
+| `make layout-image` | draws doc/shrydo_BLOCK_layout.png of every drawn block from its GDS with KLayout |
 | `make flow` | runs the kit's stock OpenROAD flow on the calibration logic into build/flow, with its slack at the slow and fast corners and its gate-level SPICE netlist |
-| `make crossings`, `make mismatch`, `make load-regulation`, `make calsweep`, `make dac-mismatch`, `make slow-ramp`, `make core-rc` | the records of section 4 |
+| `make crossings`, `make mismatch`, `make load-regulation`, `make calsweep`, `make dac-mismatch`, `make disturbances`, `make mim-overlap`, `make core-rc` | the records of section 4 |
 | `make datasheet` | installs matplotlib and draws the plots listed in doc/figures.rst from the records, running the whole circuit at tt first when its start-up waveform is missing |
-| `make check` | builds the logic, the layouts and the flow, runs the unit tests of the model and the bench measurements, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
+| `make check` | builds the logic, the layouts and the flow, runs the unit tests of the model and the bench measurements, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and prints the simulation minutes of every bench from its run folders (records/ci_minutes.py) |
 
 CI runs `.ci/run`, which checks for the tools below, installs pytest where it is missing, and runs `make -j4 check`.
 
@@ -163,8 +175,8 @@ The project needs the tools in the table below, as installed on the chip machine
 | rtl/ | shrydo_cal and its d_cosim wrapper |
 | flow/ | the flow's design configuration, SDC and scripts, the per-corner timing script, and the converter of the routed netlist to SPICE |
 | model/ | the model of the doubler's losses and the calibrated clock, the model bench, the VCO code-table bench and the load sweep |
-| layout/ | Magic Tcl scripts of the drawn core and booster |
-| benches/ | top, noload, powerup, clock, clockdrift, trim, step, start, phase, core_rout and boost_drive decks; the command benches of top and noload with the logic's gate-level replay; block benches under benches/blocks/ |
+| layout/ | Magic Tcl scripts of the five drawn blocks |
+| benches/ | top, reenable, disturb, noload, powerup, clock, clockdrift, trim, step, start, phase, core_rout and boost_drive decks; the command benches of top and noload with the logic's gate-level replay; block benches under benches/blocks/ |
 | tb/ | the logic bench and the reset test |
 | tests/ | tests of the bench measurements against behavioural stand-ins in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the whole-circuit configuration, the drawn blocks' own configurations, the locked limits and the pending list |
