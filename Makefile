@@ -137,7 +137,7 @@ crossings: rtl layout
 # doc/disturbances.rst
 disturbances: rtl layout
 	$(RECORD) doc/disturbances.rst "Shrydo under slow supply ramps and an output short" \
-	  "Run 1 repeats the powerup bench with VIN ramped from zero in 2, 10, 40, 100 and 400 us at tt and in 40 and 100 us at ss_cold and ff_hot, EN tied to VIN. Run 2 repeats the disturb bench with its load and supply steps off and VOUT shorted to VSS through 10 ohm for 2 us instead, the trim held, at tt, ss_cold and ff_hot. Every analog block is extracted except the VCO, which is schematic. The rows are those of records/disturbances.toml. A status of 1 means that a row below failed or had no figure." \
+	  "Run 1 repeats the powerup bench with VIN ramped from zero in 2, 10, 40, 100 and 400 us at tt and in 40 and 100 us at ss_cold and ff_hot, EN tied to VIN. Run 2 repeats the disturb bench with its load and supply steps off and VOUT shorted to VSS through 10 ohm for 2 us instead, the trim held, at tt, ss_cold and ff_hot. Every analog block is extracted. The rows are those of records/disturbances.toml. A status of 1 means that a row below failed or had no figure." \
 	  "signoff sim records/disturbances.toml powerup -j $(JOBS) --out $(BUILD)/records/ramps" \
 	  "signoff sim records/disturbances.toml disturb -j $(JOBS) --out $(BUILD)/records/short"
 
@@ -146,11 +146,9 @@ disturbances: rtl layout
 # doc/mim_overlap.rst
 mim-overlap: rtl layout flow
 	$(RECORD) doc/mim_overlap.rst "Shrydo core without the MIM plates' own overlap" \
-	  "Magic extracts each 30 x 30 um cap_mim_m3_1 unit's metal4 plate over its own metal3 plate, which the kit's MIM model already holds, so the core extraction that sign-off simulates reads CFLY and COUT about 4 % large. Run 1 extracts the core as sign-off does, run 2 takes 73.7 fF a unit off the wiring capacitance between each unit's nets (records/mim_overlap.py), run 3 repeats the core's own row on that netlist and run 4 the top bench at ss_hot and ff_hot, with every other drawn block extracted as in sign-off. A status of 1 means that a row below failed or had no figure." \
-	  "signoff extract signoff/shrydo_core.toml shrydo_core" \
-	  "python3 records/mim_overlap.py $(BUILD)/extracted/shrydo_core.spice $(BUILD)/extracted/shrydo_core_nooverlap.spice" \
-	  "signoff sim records/mim_overlap.toml core_rout --corner tt,ss_cold,ff_hot --out $(BUILD)/records/mim_overlap_core" \
-	  "signoff sim records/mim_overlap.toml top --corner ss_hot,ff_hot --out $(BUILD)/records/mim_overlap_top"
+	  "Magic extracts each 30 x 30 um cap_mim_m3_1 unit's metal4 plate over its own metal3 plate, which the kit's MIM model already holds, so the core extraction that sign-off simulates reads CFLY and COUT about 4 % large. Sign-off takes a project's own extraction only where it holds at least half of Magic's capacitance, and the overlap is most of the core's, so each bench below takes 73.7 fF a unit off the wiring capacitance between each unit's nets in the core netlist that sign-off hands it (records/nooverlap_bench.py, records/mim_overlap.py). Run 1 repeats the core's own row at tt, ss_cold and ff_hot, and run 2 the top bench at ss_hot and ff_hot, with every other drawn block extracted as in sign-off. A status of 1 means that a row below failed or had no figure." \
+	  "signoff sim records/mim_overlap.toml core_rout_nooverlap --corner tt,ss_cold,ff_hot --out $(BUILD)/records/mim_overlap_core" \
+	  "signoff sim records/mim_overlap.toml top_nooverlap --corner ss_hot,ff_hot --out $(BUILD)/records/mim_overlap_top"
 
 # The model bench on the core extracted with resistance, written to
 # doc/core_rc.rst

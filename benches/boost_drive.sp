@@ -44,8 +44,8 @@ RTOP topp top 10
 
 XMTN top gtn vin 0 sky130_fd_pr__nfet_g5v0d10v5 w=260 l=0.5 nf=26
 + ad=37.7 as=40.6 pd=267.5 ps=288.1
-XMTP top gtp vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16
-+ ad=23.2 as=26.1 pd=164.6 ps=185.2
+XMTP top gtp vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10
++ ad=14.5 as=17.4 pd=102.9 ps=123.48
 CSTN gtn 0 60f
 CSTP gtp 0 60f
 

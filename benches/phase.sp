@@ -21,7 +21,7 @@ XPHASE vin 0 clk soft vlow gbn gbp gbs a1 a2 shrydo_phase
 
 * switch gates of the core and the booster's inputs as loads
 XMBN bot gbn 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.6 ps=95.2
-XMBP bot gbp vin vin sky130_fd_pr__pfet_01v8_hvt w=360 l=0.15 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391.0
+XMBP bot gbp vin vin sky130_fd_pr__pfet_01v8_hvt w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8
 XMBS bot gbs vin vin sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7
 RBOT bot 0 1meg
 CA1 a1 0 60f

@@ -71,7 +71,7 @@ XMD LA A2F LA VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58
 * VHIGH buffer, LA is low while A2 is high; GTP = LA after two stages
 XMB1N LC LA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB1P LC LA VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* last stage: 0.45 pF of MTP gate in about 1 ns from a 1.6 V VHIGH
+* last stage: 0.28 pF of MTP gate in about 0.6 ns from a 1.6 V VHIGH
 XMB2N GTP LC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
 + ad=1.45 as=2.9 pd=10.6 ps=21.2
 XMB2P GTP LC VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=4

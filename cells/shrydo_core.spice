@@ -10,15 +10,18 @@
 
 * The pump runs near its slow-switching limit (660 ohm at ss_cold), so
 * the switches are sized for gate charge rather than on-resistance.
-* Halving all four moved VOUT by under 2 mV at ss_cold and ff_hot.
+* Halving all four moved VOUT by under 2 mV at ss_cold and ff_hot. Once
+* every block was drawn the efficiency at ff_hot fell under 65 %, so MBP
+* was halved and MTP cut to 100 um, which saves about 18 uA of input
+* current there for 10 ohm more output resistance.
 
 * MBN: 10 ohm at ss_cold with VGS = VIN (790 ohm um)
 XMBN BOT GBN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
 + ad=11.6 as=13.05 pd=84.6 ps=95.2
-* MBP: 15 ohm at ss_cold (5.4 kohm um); hvt because the standard pfet
+* MBP: 30 ohm at ss_cold (5.4 kohm um); hvt because the standard pfet
 * at l = 0.15 leaks 1.7 uA per 10 um at ff_hot
-XMBP BOT GBP VIN VIN sky130_fd_pr__pfet_01v8_hvt w=360 l=0.15 nf=36
-+ ad=52.2 as=55.1 pd=370.4 ps=391.0
+XMBP BOT GBP VIN VIN sky130_fd_pr__pfet_01v8_hvt w=180 l=0.15 nf=18
++ ad=26.1 as=29 pd=185.2 ps=205.8
 * MBS: soft-start switch beside MBP, 150 to 230 ohm keeps the first
 * transfers near 10 mA so MTP's drain stays within 0.25 V of its well
 XMBS BOT GBS VIN VIN sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 nf=4
@@ -26,9 +29,9 @@ XMBS BOT GBS VIN VIN sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 nf=4
 * MTN: 57 ohm at ss_cold, gate near 1.9 VIN, body at VSS (14.8 kohm um)
 XMTN TOP GTN VIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=260 l=0.5 nf=26
 + ad=37.7 as=40.6 pd=267.5 ps=288.1
-* MTP: 46 ohm at ss_cold with VSG = VOUT (7.4 kohm um)
-XMTP TOP GTP VOUT NWT sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16
-+ ad=23.2 as=26.1 pd=164.6 ps=185.2
+* MTP: 74 ohm at ss_cold with VSG = VOUT (7.4 kohm um)
+XMTP TOP GTP VOUT NWT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10
++ ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * ----------------------------------------------------------------------
 * MTP's well

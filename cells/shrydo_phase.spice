@@ -86,7 +86,7 @@ XISQ SOFTB VLOW SOFTM VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * two stages to MBP's gate, fan-out of about 4
 XE1N GY GM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XE1P GY GM VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 0.75 pF of MBP gate in about 1 ns each way
+* 0.38 pF of MBP gate in about 0.5 ns each way
 XE3P GBP GY VIN VIN sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=4
 + ad=2.9 as=4.35 pd=20.6 ps=30.9
 XE3N GBP GY VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2

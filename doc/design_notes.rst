@@ -521,3 +521,8 @@ RWT's metal was first placed 1.08 um inside the strip's ends, as in the start-up
 12.3 Contacts and via clearances
 --------------------------------
 The first selector layout also drew RWT's contacts as 1.6 um mcon bars (ct.1_b), put CWT's bottom-plate via2 within 0.1 um of the capacitor's capm (capm.8), and left MWS's drain via2 on a metal2 pad too small to enclose it (via2.4a). The generator's own metal covers the resistor's contacts, CWT's bottom plate is reached through a metal3 tab left of the plate, and the drain via2 has a pad of its own. The core then passed KLayout's and Magic's rules.
+
+13 Efficiency with every block drawn
+====================================
+
+With all five blocks extracted the top bench gave 63.99 % of efficiency at ff_hot (65.19 % for the analog blocks alone), under the specification's 65 %, where the core and booster alone had given 67.18 %. The drive simulation of the model bench at ff_hot put the VCO at 23.1 uA, the phase generator at 41.7 uA, the booster's MTN channel at 15.5 uA and the draw on VOUT through VHIGH at 32.7 uA. The VCO's re-centred DAC (section 11.1) and the phase generator's extracted wiring (section 9) account for most of the rise, and MTP's well selector adds about 0.1 pF to TOP. MTP's gate alone takes about 17 uA from VHIGH at ff_hot, twice that from VIN, and MBP's about 15 uA, while halving the switches moves VOUT by under 2 mV (section 1), so MBP was halved to 180 um and MTP cut to 100 um. Halving MTP as well cost 37 ohm of the core's output resistance at ff_hot (799.95 ohm against the 800 ohm row on the extraction that sign-off simulates), while 100 um costs about 12 ohm, from core_rout runs at ff_hot on the schematic with the extracted plate parasitics added (805.7 ohm as drawn before, 810.7 with MTP at 120 um, 832.4 at 80 um, and 808.0 with MBP at 180 um).

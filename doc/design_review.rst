@@ -499,3 +499,40 @@ The floorplans of the three blocks still schematic were reviewed by reading befo
      - vhigh_shortfall_powerup and selector_shortfall on the extracted start-up block.
 
 The review found no fault in the selector's current density (each 1.5 ns pulse of 3 mA averages 0.09 mA/um in its 1 um metal3 track against the kit's 6.8 mA/um at 90 C), in the guard rings of the 5 V PMOS on VHIGH, in the centroids of the comparator's common-gate pair and sinks, in the resistor values (within 11 % of the netlist's comments), or in the phase generator, whose side-by-side delays track and whose wiring can only lengthen the bottom-switch gap.
+
+13 Review of the changes made while drawing
+===========================================
+
+Two changes were made while the blocks were drawn: the switch that lets NWT follow TOP took its gate from a replica biased from the well, and the VCO's DAC was re-centred to a base of 45 units with a 256 um reference diode for the drawn ring's wiring. Both were reviewed by reading once they were built. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With VOUT less than |Vtp| above VIN in phase 1 (a 1 mA overload at ss_cold, or the start-up), MWV is off and NWT rests on RWT alone, and the falling GTP edge pulls it down through MTP's gate by about 0.26 V. With VHIGH up to 0.2 V under VOUT the review puts VOUT 0.54 V above NWT.
+     - serious
+     - None beyond the design: the simulated forward bias stayed at or below 0.35 V at ss_cold through the overload and from the supply ramp. MTP was later halved for the efficiency (design notes, section 13), which also halves the charge that its gate couples into the well.
+     - disturb_junction and junction_forward_bias_powerup at every corner, with TOP and VOUT judged against NWT.
+   * - B2
+     - On a 2 us ramp at ss_cold MWS sinks about 0.55 uA once VIN passes its threshold, so GWT settles near 2.7 us while the pump may already run from about 1.3 us, and MWT then needs TOP 0.6 to 1.1 V above the well before it conducts.
+     - serious
+     - None beyond the design: the pump starts only after the power-on reset releases RUN near 1.3 V, and the simulated forward bias on the 2 us ramp at ss_cold was 0.35 V.
+     - junction_forward_bias_powerup at every corner.
+   * - B3
+     - The VCO's schematic alone now runs about 40 % fast and misses the trim rows, so a model characterised on it, or a DAC fault planted in its schematic only, proves nothing. The specification also asks schematics to carry estimated wire loads.
+     - serious
+     - Every whole-circuit bench, the model's block simulations among them, simulates the extracted VCO through its layout key. The DAC fault is planted in the layout script as well as in the generator, so the extraction still matches and carries it. The ring's wire-load estimate cannot stay in a drawn block's schematic, because LVS refuses ideal capacitors.
+     - vco_dnl, caught by the DAC fault; model_vout at every corner.
+   * - B4
+     - The VCO's own evidence gives no ss_hot figures and no crossings, and does not say where its largest step sits against the 1.5 s rule.
+     - minor
+     - The whole-circuit configuration runs the trim and step rows at all four corners on the extracted VCO. The crossings were not run again.
+     - trim_low, trim_high, trim_step and trim_monotonic at every corner; the crossings are listed as not run in the datasheet.
+
+The review found no fault in the clock window with the new steps (-2.38 to +2.08 % against 5 % and the 3 % stretch row), the trim range over corners and mismatch (7.7 % to spare at code 0 and 9.6 % at code 31), the DAC's monotonicity, the gate-oxide voltages of the selector (4.4 V at most), or the selector's extra draw on VHIGH.

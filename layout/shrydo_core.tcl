@@ -118,10 +118,10 @@ array set family {
 
 # name  generator               family  finger_w  l     nf  center_y  gate  drain  source  ring
 set switches {
-    MTP  pfet_g5v0d10v5          hv_p    10        0.5   16  385       GTP   TOP    VOUT    NWT
+    MTP  pfet_g5v0d10v5          hv_p    10        0.5   10  385       GTP   TOP    VOUT    NWT
     MTN  nfet_g5v0d10v5          hv_n    10        0.5   26  365       GTN   TOP    VIN     VSS
     MBS  pfet_01v8_hvt           lv_p    6         0.15  4   345       GBS   BOT    VIN     VIN
-    MBP  pfet_01v8_hvt           lv_p    10        0.15  36  330       GBP   BOT    VIN     VIN
+    MBP  pfet_01v8_hvt           lv_p    10        0.15  18  330       GBP   BOT    VIN     VIN
     MBN  nfet_01v8               lv_n    5         0.15  16  310       GBN   BOT    VSS     VSS
 }
 

@@ -77,6 +77,20 @@ def remove_overlap(text):
     return "\n".join(out) + "\n", notes
 
 
+def remove_in_subckt(text, name):
+    """The netlist with the overlap taken out of one subcircuit's body only."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name.lower()]]
+    if len(starts) != 1:
+        raise OverlapError(f"{len(starts)} definitions of {name} in the netlist")
+    start = starts[0]
+    ends = [i for i in range(start + 1, len(lines)) if lines[i].lower().startswith(".ends")]
+    if not ends:
+        raise OverlapError(f"{name} has no .ends")
+    body, notes = remove_overlap("\n".join(lines[start:ends[0] + 1]))
+    return "\n".join(lines[:start]) + "\n" + body + "\n".join(lines[ends[0] + 1:]) + "\n", notes
+
+
 def main(argv):
     if len(argv) != 3:
         sys.exit("usage: mim_overlap.py EXTRACTED.spice OUT.spice")

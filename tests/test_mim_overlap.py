@@ -72,3 +72,16 @@ def test_missing_file_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_only_the_named_subcircuit_changes():
+    other = NETLIST.replace(".subckt core ", ".subckt boost ").replace(".ends core", ".ends boost")
+    text, _ = mim_overlap.remove_in_subckt(other + NETLIST, "core")
+    boost, core = text.split(".ends boost")
+    assert values(boost)["Cw0"] == pytest.approx(1e-12)
+    assert values(core)["Cw0"] == pytest.approx(1e-12 - 2 * UNIT, rel=1e-5)
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(mim_overlap.OverlapError, match="0 definitions of shrydo_core"):
+        mim_overlap.remove_in_subckt(NETLIST, "shrydo_core")
