@@ -147,8 +147,8 @@ disturbances: rtl layout
 mim-overlap: rtl layout flow
 	$(RECORD) doc/mim_overlap.rst "Shrydo core without the MIM plates' own overlap" \
 	  "Magic extracts each 30 x 30 um cap_mim_m3_1 unit's metal4 plate over its own metal3 plate, which the kit's MIM model already holds, so the core extraction that sign-off simulates reads CFLY and COUT about 4 % large. Sign-off takes a project's own extraction only where it holds at least half of Magic's capacitance, and the overlap is most of the core's, so each bench below takes 73.7 fF a unit off the wiring capacitance between each unit's nets in the core netlist that sign-off hands it (records/nooverlap_bench.py, records/mim_overlap.py). Run 1 repeats the core's own row at tt, ss_cold and ff_hot, and run 2 the top bench at ss_hot and ff_hot, with every other drawn block extracted as in sign-off. A status of 1 means that a row below failed or had no figure." \
-	  "signoff sim records/mim_overlap.toml core_rout_nooverlap --corner tt,ss_cold,ff_hot --out $(BUILD)/records/mim_overlap_core" \
-	  "signoff sim records/mim_overlap.toml top_nooverlap --corner ss_hot,ff_hot --out $(BUILD)/records/mim_overlap_top"
+	  "signoff sim records/mim_overlap.toml core_rout_nooverlap --corner tt,ss_cold,ff_hot -j 2 --out $(BUILD)/records/mim_overlap_core" \
+	  "signoff sim records/mim_overlap.toml top_nooverlap --corner ss_hot,ff_hot -j 2 --out $(BUILD)/records/mim_overlap_top"
 
 # The model bench on the core extracted with resistance, written to
 # doc/core_rc.rst

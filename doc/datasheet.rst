@@ -7,9 +7,9 @@ On-chip charge-pump voltage doubler for SKY130, 1.6 to 1.95 V in, about 2 x VIN 
 1 Design
 ========
 
-Shrydo turns a 1.6 to 1.95 V logic rail into an unregulated rail near 2 x VIN. A complementary four-switch core charges a flying capacitor (CFLY, 84 cap_mim_m3_1 units of 30 x 30 um, 151 pF typical) to VIN in phase 1 through MBN and MTN, and stacks it on VIN in phase 2 through MBP and MTP into 444 units of output capacitance (COUT, 799 pF typical). MTN's gate is bootstrapped to about 2 x VIN by the booster, and MTP's gate swings between VSS and VHIGH, the higher of VIN and VOUT, which a comparator-steered well selector in the start-up block provides. A native precharge lifts VOUT to about VIN before the first cycle. The pump clock is a current-starved ring VCO with a 5-bit binary-weighted bias trim. After every enable the calibration logic counts VCO edges over 12 periods of the 2.5 MHz reference, sets the trim by binary search and raises READY, and then keeps tracking the code against the reference.
+Shrydo turns a 1.6 to 1.95 V logic rail into an unregulated rail near 2 x VIN. A complementary four-switch core charges a flying capacitor (CFLY, 84 cap_mim_m3_1 units of 30 x 30 um, 151 pF typical) to VIN in phase 1 through MBN and MTN, and stacks it on VIN in phase 2 through MBP and MTP into 444 units of output capacitance (COUT, 799 pF typical). MTN's gate is bootstrapped to about 2 x VIN by the booster, and MTP's gate swings between VSS and VHIGH, the higher of VIN and VOUT, which a comparator-steered well selector in the start-up block provides. MTP sits in a well of its own, which a small selector in the core holds on VHIGH and lets follow the top plate whenever a transfer lifts the plate above VOUT, so the plate never forward-biases the well under an overload or a moving supply. A native precharge lifts VOUT to about VIN before the first cycle. The pump clock is a current-starved ring VCO with a 5-bit binary-weighted bias trim. After every enable the calibration logic counts VCO edges over 12 periods of the 2.5 MHz reference, sets the trim by binary search and raises READY, and then keeps tracking the code against the reference.
 
-The blocks are shown below. Every analog block is a SPICE subcircuit, the core and the booster are drawn from the kit's device generators, and the logic is SystemVerilog, hardened by the kit's OpenROAD flow on sky130hd.
+The blocks are shown below. Every analog block is a SPICE subcircuit drawn from the kit's device generators, and the logic is SystemVerilog, hardened by the kit's OpenROAD flow on sky130hd.
 
 .. code-block:: none
 
@@ -62,7 +62,7 @@ REFCLK                  2.5 MHz                  through 50 ohm with 1 ns edges
 Process                 tt, ss, ff               with MIM and poly at typical, high or low
 ======================  =======================  ==========================================
 
-With EN tied to VIN the power-on reset releases the logic once VIN has passed 1.18 to 1.32 V over the corners (start bench, schematic). On a 2 us supply ramp READY rises within 30 us of the start of the ramp. On slower ramps see section 6.
+With EN tied to VIN the power-on reset releases the logic once VIN has passed 1.19 to 1.34 V over the corners (start bench, extracted start-up block). On a 2 us supply ramp READY rises within 30 us of the start of the ramp. On slower ramps see section 6. VIN may fall at up to 0.5 V/us. Faster, VOUT stands above 2 x VIN long enough for the bottom plate to rise above VIN into the well of MBP and MBS when MTP closes (design review, W2).
 
 4 Electrical characteristics
 ============================
