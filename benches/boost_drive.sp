@@ -42,10 +42,10 @@ XDUT vin 0 vhigh run runb a1 a2 gtn gtp shrydo_boost
 VTOP topp 0 pulse({vdd} {vhigh_level} {tstart+tper/2+3.5n} 1n 1n {tper/2-1n} {tper})
 RTOP topp top 10
 
-XMTN top gtn vin 0 sky130_fd_pr__nfet_g5v0d10v5 w=260 l=0.5 nf=26
-+ ad=37.7 as=40.6 pd=267.5 ps=288.1
-XMTP top gtp vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10
-+ ad=14.5 as=17.4 pd=102.9 ps=123.48
+XMTN top gtn vin 0 sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16
++ ad=23.2 as=26.1 pd=164.64 ps=185.22
+XMTP top gtp vhigh vhigh sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 nf=14
++ ad=20.3 as=23.2 pd=144.06 ps=164.64
 CSTN gtn 0 60f
 CSTP gtp 0 60f
 

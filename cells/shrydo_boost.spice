@@ -16,7 +16,7 @@ XIA1N1 A1B A1 A1S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58
 XIA1N2 A1S RUN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.29 ps=8.58
 XIA1P1 A1B A1 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIA1P2 A1B RUN VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* DA pushes 0.6 pF of MTN gate through CBA in about 1 ns
+* DA pushes the 0.37 pF MTN gate through CBA in well under 1 ns
 XIDAN DA A1B VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 + ad=1.45 as=2.9 pd=10.6 ps=21.2
 XIDAP DA A1B VIN VIN sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=4
@@ -26,7 +26,7 @@ XIDBN DB A1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XIDBP DB A1 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bootstrap capacitors, top plate on the boosted node
-* CBA: 9 x the 0.6 pF MTN gate, so GTN reaches 1.9 VIN after sharing
+* CBA: 15 x the 0.37 pF MTN gate, so GTN reaches over 1.9 VIN after sharing
 XCBA GTN DA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 * CBB: 10 x the gate of MA
 XCBB BB DB sky130_fd_pr__cap_mim_m3_1 w=12 l=12 m=1
@@ -71,7 +71,7 @@ XMD LA A2F LA VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58
 * VHIGH buffer, LA is low while A2 is high; GTP = LA after two stages
 XMB1N LC LA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB1P LC LA VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* last stage: 0.28 pF of MTP gate in about 0.6 ns from a 1.6 V VHIGH
+* last stage: 0.39 pF of MTP gate in about 0.9 ns from a 1.6 V VHIGH
 XMB2N GTP LC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
 + ad=1.45 as=2.9 pd=10.6 ps=21.2
 XMB2P GTP LC VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=4

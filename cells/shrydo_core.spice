@@ -12,8 +12,9 @@
 * the switches are sized for gate charge rather than on-resistance.
 * Halving all four moved VOUT by under 2 mV at ss_cold and ff_hot. Once
 * every block was drawn the efficiency at ff_hot fell under 65 %, so MBP
-* was halved and MTP cut to 100 um, which saves about 18 uA of input
-* current there for 10 ohm more output resistance.
+* was halved and MTN and MTP trimmed. MTP stays at 140 um, because at
+* 100 um it settled TOP too slowly in the early close while VOUT is below
+* VIN, and BOT fell 0.41 V below VSS on the supply ramp at tt.
 
 * MBN: 10 ohm at ss_cold with VGS = VIN (790 ohm um)
 XMBN BOT GBN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
@@ -26,12 +27,12 @@ XMBP BOT GBP VIN VIN sky130_fd_pr__pfet_01v8_hvt w=180 l=0.15 nf=18
 * transfers near 10 mA so MTP's drain stays within 0.25 V of its well
 XMBS BOT GBS VIN VIN sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=25.2 ps=37.7
-* MTN: 57 ohm at ss_cold, gate near 1.9 VIN, body at VSS (14.8 kohm um)
-XMTN TOP GTN VIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=260 l=0.5 nf=26
-+ ad=37.7 as=40.6 pd=267.5 ps=288.1
-* MTP: 74 ohm at ss_cold with VSG = VOUT (7.4 kohm um)
-XMTP TOP GTP VOUT NWT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10
-+ ad=14.5 as=17.4 pd=102.9 ps=123.48
+* MTN: 93 ohm at ss_cold, gate near 1.9 VIN, body at VSS (14.8 kohm um)
+XMTN TOP GTN VIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16
++ ad=23.2 as=26.1 pd=164.64 ps=185.22
+* MTP: 53 ohm at ss_cold with VSG = VOUT (7.4 kohm um)
+XMTP TOP GTP VOUT NWT sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 nf=14
++ ad=20.3 as=23.2 pd=144.06 ps=164.64
 
 * ----------------------------------------------------------------------
 * MTP's well
@@ -43,17 +44,17 @@ XMTP TOP GTP VOUT NWT sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10
 * sits on VHIGH otherwise.
 
 * MWT passes TOP onto the well. Its gate sits one replica Vsg below the
-* well, so it carries twice the replica's 1 uA while TOP is below the
+* well, so it carries twice the replica's current while TOP is below the
 * well and about 300 times more once TOP is 0.2 V above it. Gated from
 * GTP, it pulled the well down to TOP at every phase-2 start, 0.96 V
 * under VOUT, and gated from a replica on VOUT it still conducted from
 * the well whenever TOP fell, 0.72 V under VOUT.
 XMWT NWT GWT TOP NWT sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
-* replica of MWT at half its width, biased by about 1 uA from VIN
+* replica of MWT at half its width, biased by about 0.5 uA from VIN
 XMWR GWT GWT NWT NWT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMWS GWT VIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1
+XMWS GWT VIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 * holds GWT on the well against MWT's gate charge when TOP steps by VIN
 XCWT GWT NWT sky130_fd_pr__cap_mim_m3_1 w=16 l=16

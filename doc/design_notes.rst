@@ -525,6 +525,12 @@ The first selector layout also drew RWT's contacts as 1.6 um mcon bars (ct.1_b),
 13 Efficiency with every block drawn
 ====================================
 
-With all five blocks extracted the top bench gave 63.99 % of efficiency at ff_hot (65.19 % for the analog blocks alone), under the specification's 65 %, where the core and booster alone had given 67.18 %. The drive simulation of the model bench at ff_hot put the VCO at 23.1 uA, the phase generator at 41.7 uA, the booster's MTN channel at 15.5 uA and the draw on VOUT through VHIGH at 32.7 uA. The VCO's re-centred DAC (section 11.1) and the phase generator's extracted wiring (section 9) account for most of the rise, and MTP's well selector adds about 0.1 pF to TOP. MTP's gate alone takes about 17 uA from VHIGH at ff_hot, twice that from VIN, and MBP's about 15 uA, while halving the switches moves VOUT by under 2 mV (section 1), so MBP was halved to 180 um and MTP cut to 100 um. Halving MTP as well cost 37 ohm of the core's output resistance at ff_hot (799.95 ohm against the 800 ohm row on the extraction that sign-off simulates), while 100 um costs about 12 ohm, from core_rout runs at ff_hot on the schematic with the extracted plate parasitics added (805.7 ohm as drawn before, 810.7 with MTP at 120 um, 832.4 at 80 um, and 808.0 with MBP at 180 um).
+With all five blocks extracted the top bench gave 63.99 % of efficiency at ff_hot (65.19 % for the analog blocks alone), under the specification's 65 %, where the core and booster alone had given 67.18 %. The drive simulation of the model bench at ff_hot put the VCO at 23.1 uA, the phase generator at 41.7 uA, the booster's MTN channel at 15.5 uA and the draw on VOUT through VHIGH at 32.7 uA. The VCO's re-centred DAC (section 11.1) and the phase generator's extracted wiring (section 9) account for most of the rise, and MTP's well selector adds about 0.1 pF to TOP. The switches' gate drive is the largest cost that the core itself sets: MTP's gate alone takes about 17 uA from VHIGH at ff_hot, twice that from VIN, and MBP's about 15 uA, while halving the switches moves VOUT by under 2 mV (section 1).
 
-The top bench then gave 65.44 % at ff_hot, 70.40 % at tt and 72.30 % at ss_hot, with every block extracted (``signoff sim signoff/shrydo.toml top --corner ff_hot,tt,ss_hot``, run outside CI), and the core's own row 781.8 ohm at ff_hot. VOUT at ss_hot fell to 1.875 x VIN, which still meets the specification's 1.85 x VIN but no longer the 1.9 x VIN stretch row (1.906 x VIN before the blocks were drawn). The weaker MBP and MTP alone account for about 10 mV of the 48 mV by the budget of the plan's section 5.1. The extracted phase generator's dead times, several nanoseconds longer than the schematic's at the slow corners (section 9), shorten each phase's conduction and are the likely remainder, but no run has separated the two.
+13.1 MTP and MBP halved
+-----------------------
+MTP was first cut to 100 um and MBP halved to 180 um. The efficiency at ff_hot rose to 65.44 %, and the core's row rose from 763 to 781.8 ohm at ff_hot. On the 2 us supply ramp at tt, though, BOT fell 0.414 V below VSS at the first cycle, against the 0.4 V row (0.355 V before). While VOUT is below VIN, MTP closes as phase 1 ends and pulls TOP down to VOUT while MBN still holds BOT, and the narrower MTP had not settled TOP when MBN let BOT go, so the rest of TOP's fall (about 0.44 V) pulled the floating BOT below VSS. VOUT at ss_hot also fell to 1.875 x VIN, which misses the 1.9 x VIN stretch row. Core_rout runs at ff_hot on the schematic with the extracted plate parasitics added gave 805.7 ohm as drawn before, 810.7 ohm with MTP at 120 um, 832.4 ohm at 80 um and 808.0 ohm with MBP at 180 um.
+
+13.2 Sizes kept
+---------------
+MTP is now 140 um, so it settles TOP nearly as fast as before, and MTN was cut from 260 to 160 um, which cuts the charge that the booster's bootstrap capacitor delivers each cycle. MBP stays at 180 um, and MWS's length was doubled to 16 um, which halves the replica's current from VHIGH.

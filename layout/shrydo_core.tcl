@@ -118,8 +118,8 @@ array set family {
 
 # name  generator               family  finger_w  l     nf  center_y  gate  drain  source  ring
 set switches {
-    MTP  pfet_g5v0d10v5          hv_p    10        0.5   10  385       GTP   TOP    VOUT    NWT
-    MTN  nfet_g5v0d10v5          hv_n    10        0.5   26  365       GTN   TOP    VIN     VSS
+    MTP  pfet_g5v0d10v5          hv_p    10        0.5   14  385       GTP   TOP    VOUT    NWT
+    MTN  nfet_g5v0d10v5          hv_n    10        0.5   16  365       GTN   TOP    VIN     VSS
     MBS  pfet_01v8_hvt           lv_p    6         0.15  4   345       GBS   BOT    VIN     VIN
     MBP  pfet_01v8_hvt           lv_p    10        0.15  18  330       GBP   BOT    VIN     VIN
     MBN  nfet_01v8               lv_n    5         0.15  16  310       GBN   BOT    VSS     VSS
@@ -414,11 +414,11 @@ foreach {name generator finger_w length nf center_y gate drain source ring} $sel
 # short for three metal2 lines side by side.
 set mws_y 236.0
 lassign $family(hv_n) - pad_offset ring_dx ring_dy
-set pitch [expr {8.0 + 0.29}]
+set pitch [expr {16.0 + 0.29}]
 set ring_half_x [expr {$pitch / 2.0 + $ring_dx}]
 set ring_half_y [expr {0.21 + $ring_dy}]
 place [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
-    w 0.42 l 8 nf 1 guard 1 full_metal 1] $selector_x $mws_y
+    w 0.42 l 16 nf 1 guard 1 full_metal 1] $selector_x $mws_y
 set source_x [expr {$selector_x - $pitch / 2.0}]
 set drain_x  [expr {$selector_x + $pitch / 2.0}]
 set ring_left [expr {$selector_x - $ring_half_x}]
