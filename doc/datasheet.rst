@@ -67,26 +67,26 @@ With EN tied to VIN the power-on reset releases the logic once VIN has passed 1.
 4 Electrical characteristics
 ============================
 
-The table below gives every figure of the specification with its limit, its worst value over the corners at which it is judged, that corner, its source and the bench that made it. Every figure comes from one whole ``signoff run`` of each configuration in signoff/, made by ``.ci/run`` in a fresh clone with an empty HOME on commit 2404ba5. "Extracted" means the core and the booster simulated from their capacitance-only extraction with the VCO, phase generator and start-up block from their schematic; "gates" means the logic's supply current from its routed netlist on the kit's standard cells (section 10).
+The table below gives every figure of the specification with its limit, its worst value over the corners at which it is judged, that corner, its source and the bench that made it. Every figure comes from one whole ``signoff run`` of each configuration in signoff/, made by ``.ci/run`` in a fresh clone with an empty HOME on commit 5a9559f (README, section 2). "Extracted" means all five analog blocks simulated from their capacitance-only extraction; "gates" means the logic's supply current from its routed netlist on the kit's standard cells (section 10).
 
 ==============================================  ===============  ==============  =========  ===================  ==========
 Parameter                                       Limit            Worst           Corner     Source               Bench
 ==============================================  ===============  ==============  =========  ===================  ==========
-VOUT at 200 uA, averaged over a cycle           >= 1.85 x VIN    1.906 x VIN     ss_hot     extracted            top
-VOUT at 200 uA, stretch                         >= 1.9 x VIN     1.906 x VIN     ss_hot     extracted            top
-Output ripple at 200 uA, peak to peak           <= 40 mV         26.6 mV         ff_hot     extracted            top
-Power efficiency at 200 uA, logic included      >= 65 %          67.18 %         ff_hot     extracted, gates     top
-Clock error after calibration                   <= 5 %           1.64 %          ff_hot     schematic            clock
-Clock error after calibration, 10 samples       <= 5 %           1.70 %          tt         schematic            clock
-Clock error after calibration, stretch          <= 3 %           1.64 %          ff_hot     schematic            clock
-Clock error before calibration                  reported         14.7 %          ff_hot     schematic            clock
-Clock error before calibration, 10 samples      reported         11.6 %          tt         schematic            clock
-Enable to READY at full load                    <= 30 us         25.53 us        tt         extracted            top
-Enable to VOUT at 90 % at full load             <= 30 us         5.64 us         ss_cold    extracted            top
-No-load supply current, logic included          <= 350 uA        136.2 uA        tt         extracted, gates     noload
-Power-up, 2 us ramp, to READY and VOUT at 90 %  <= 30 us         27.63 us        ss_cold    extracted            powerup
-Clock error after a power-up calibration        <= 5 %           1.79 %          ss_hot     extracted            powerup
-Model against transistors, VOUT at 200 uA       <= 30 mV         2.34 mV         ss_hot     model, extracted     model
+VOUT at 200 uA, averaged over a cycle           >= 1.85 x VIN    1.881 x VIN     ss_hot     extracted            top
+VOUT at 200 uA, stretch                         >= 1.9 x VIN     1.881 x VIN     ss_hot     extracted            top
+Output ripple at 200 uA, peak to peak           <= 40 mV         26.18 mV        ff_hot     extracted            top
+Power efficiency at 200 uA, logic included      >= 65 %          65.83 %         ff_hot     extracted, gates     top
+Clock error after calibration                   <= 5 %           1.36 %          ss_cold    extracted            clock
+Clock error after calibration, 10 samples       <= 5 %           1.88 %          tt         extracted            clock
+Clock error after calibration, stretch          <= 3 %           1.36 %          ss_cold    extracted            clock
+Clock error before calibration                  reported         18.6 %          ff_hot     extracted            clock
+Clock error before calibration, 10 samples      reported         14.4 %          tt         extracted            clock
+Enable to READY at full load                    <= 30 us         25.50 us        ff_hot     extracted            top
+Enable to VOUT at 90 % at full load             <= 30 us         6.78 us         ss_cold    extracted            top
+No-load supply current, logic included          <= 350 uA        145.2 uA        tt         extracted, gates     noload
+Power-up, 2 us ramp, to READY and VOUT at 90 %  <= 30 us         27.62 us        ss_hot     extracted            powerup
+Clock error after a power-up calibration        <= 5 %           1.37 %          ss_cold    extracted            powerup
+Model against transistors, VOUT at 200 uA       <= 30 mV         6.07 mV         ss_cold    model, extracted     model
 Logic bench failures                            0                0               none       RTL, Icarus          logic
 Unknown outputs after reset                     0                0               none       RTL, Icarus          reset
 Routing violations of the logic                 0                0               none       OpenROAD             flow
@@ -94,7 +94,7 @@ Setup slack, slow and fast, 5 % derate          >= 0 ns          28.04, 29.17   
 Hold slack, slow and fast, 5 % derate           >= 0 ns          0.276, 0.102    none       OpenSTA, routed      flow
 ==============================================  ===============  ==============  =========  ===================  ==========
 
-The efficiency at the other corners was 72.18 % (tt), 75.76 % (ss_cold) and 74.18 % (ss_hot), with the logic drawing 8.1, 6.8 and 8.1 uA and 11.0 uA at ff_hot. The analog blocks alone reach 68.47 % at ff_hot. The project's own rows on the junctions, VHIGH, the plates below VSS, re-enable, tracking, the start-up block, the phase generator and the VCO's trim range are listed with their figures in the README.
+The project's own rows on the junctions, VHIGH, the plates below VSS, the load and supply disturbances, re-enable, tracking, the start-up block, the phase generator and the VCO's trim range are listed with their figures in the README. Sections 5, 6 and 7 below still give the figures of the CI run before the VCO, the phase generator and the start-up block were drawn (commit 2404ba5), except where they say otherwise, and were not run again in full.
 
 5 Calibrated clock
 ==================
@@ -142,7 +142,7 @@ The figure below shows VOUT and READY from EN at tt.
 
    VOUT and READY from EN rising at 200 uA and tt, extracted core and booster, schematic VCO, phase generator and start-up block, logic in d_cosim. Run: ``signoff sim signoff/shrydo.toml top --corner tt`` (``make datasheet``).
 
-On a 40 us supply ramp at tt with EN tied to VIN, READY rose 53.2 us after the start of the ramp with the clock 0.35 % from 10 MHz, and 0.32 % after tracking. On that ramp the top plate rose 0.50 V above VHIGH, against the 0.4 V that the junction rows hold on the 2 us ramp and from enable (doc/slow_ramp.rst, ``make slow-ramp``). This is not met and is listed in section 11.
+With MTP in a well of its own, the top plate's forward bias on a 40 us supply ramp at tt was 0.330 V and an n+ node went 0.267 V below VSS, with READY 53.6 us after the start of the ramp (CI run of section 4). Slower ramps and the output short (``make disturbances``) were not run to completion on the final design. Runs of it outside CI on an earlier sizing, with MTP at 100 um, kept the forward bias at or below 0.36 V on 100 us ramps at tt, ss_cold and ff_hot, but READY rose while VIN was still rising and the clock was up to 9.8 % from 10 MHz at READY (section 11).
 
 7 Model
 =======
@@ -268,12 +268,14 @@ The logic's supply current is simulated on the flow's final netlist with the kit
 
 The items below were not run, or were run and not met. Each is also in the README or in signoff/pending.
 
-- On a 40 us supply ramp with EN tied to VIN the top plate rose 0.50 V above VHIGH at tt, over the 0.4 V of the junction rows (section 6). It happens 34 us into the ramp, in the first window, while VIN is still rising and VOUT is 0.61 V short of 2 x VIN. No fix has been tried, and it stands in signoff/pending.
-- At the crossing of ss, 1.6 V and -40 C with low passives VOUT was 1.893 x VIN, which misses the 1.9 x VIN stretch row there (doc/crossings.rst). The crossings were run before the logic's supply current was simulated, so they give no efficiency with the logic.
-- Sign-off extracts the core with capacitance only, and the extraction counts each MIM unit's metal4 over its own metal3, which makes CFLY read about 4 % large (section 8). The core with resistance was run as a record only (section 7).
+- VOUT at 200 uA is 1.881 x VIN at ss_hot (a run outside CI before the CI run of section 4), which meets the specification's 1.85 x VIN but misses the 1.9 x VIN stretch row (section 4). The switches were trimmed for the efficiency at ff_hot once every block was drawn (design notes, section 13).
+- Sign-off's extraction counts each MIM unit's metal4 over its own metal3, so CFLY reads about 4 % large (section 8). With that overlap taken out the core's output resistance at ff_hot is 798.0 ohm against 800 ohm, against 765.6 ohm as sign-off simulates it, and the whole circuit was not run without it (doc/mim_overlap.rst).
+- The disturbance record (``make disturbances``: ramps of 2 to 400 us and VOUT shorted through 10 ohm for 2 us) was not run to completion on the final design, and doc/disturbances.rst is not committed. On an earlier sizing (MTP at 100 um), ramps of 100 us gave READY while VIN was still rising, with the clock 5.1 to 9.8 % from 10 MHz at READY and 3.8 to 6.0 % at the end of the run, 30 us after the ramp. The specification's power-up row is for a 2 us ramp, where the clock is within 1.4 %.
+- VIN falling faster than 0.5 V/us was not run. The design review puts BOT above VIN at such rates (section 3).
+- The n-well guard ring on VIN around MTP's own well, which the design review asks for against latch-up, is not drawn. ngspice has no substrate model, so no run shows the difference.
+- At the crossing of ss, 1.6 V and -40 C with low passives VOUT was 1.893 x VIN (doc/crossings.rst). The crossings were run before the VCO, the phase generator and the start-up block were drawn and before the switches were trimmed, and were not run again.
 - The model bench compares the model with the whole circuit with the trim held at the model's code, not with the calibrated run of the top bench.
 - The logic's supply current is that of a search in progress, not of tracking (section 10).
 - No noise figure is given, because ngspice has no periodic noise analysis.
-- Mismatch was run on the whole circuit for five samples at tt only (doc/top_mismatch.rst), on the clock bench at tt only, and not on the drift bench.
-- An output overload on the whole circuit and a dip of VIN below the reset threshold were not run.
-- The VCO, the phase generator, the start-up block and the logic are not drawn, so their areas are estimates or the flow's die (section 9).
+- Mismatch was run on the whole circuit for five samples at tt only (doc/top_mismatch.rst, before the blocks were drawn), on the clock bench at tt only, and not on the drift bench.
+- The blocks are not placed together in one top-level layout (section 9).

@@ -517,12 +517,12 @@ Two changes were made while the blocks were drawn: the switch that lets NWT foll
    * - B1
      - With VOUT less than |Vtp| above VIN in phase 1 (a 1 mA overload at ss_cold, or the start-up), MWV is off and NWT rests on RWT alone, and the falling GTP edge pulls it down through MTP's gate by about 0.26 V. With VHIGH up to 0.2 V under VOUT the review puts VOUT 0.54 V above NWT.
      - serious
-     - None beyond the design: the simulated forward bias stayed at or below 0.35 V at ss_cold through the overload and from the supply ramp. MTP was later halved for the efficiency (design notes, section 13), which also halves the charge that its gate couples into the well.
+     - None beyond the design: in the CI run of the final design the forward bias through the 1 mA overload and the supply steps was at most 0.337 V (ss_hot) and from the 2 us supply ramp at most 0.320 V over the four corners. MTP was later trimmed to 140 um for the efficiency (design notes, section 13), which also cuts the charge that its gate couples into the well.
      - disturb_junction and junction_forward_bias_powerup at every corner, with TOP and VOUT judged against NWT.
    * - B2
      - On a 2 us ramp at ss_cold MWS sinks about 0.55 uA once VIN passes its threshold, so GWT settles near 2.7 us while the pump may already run from about 1.3 us, and MWT then needs TOP 0.6 to 1.1 V above the well before it conducts.
      - serious
-     - None beyond the design: the pump starts only after the power-on reset releases RUN near 1.3 V, and the simulated forward bias on the 2 us ramp at ss_cold was 0.35 V.
+     - None beyond the design: the pump starts only after the power-on reset releases RUN near 1.3 V, and in the CI run the forward bias on the 2 us ramp was at most 0.320 V over the four corners.
      - junction_forward_bias_powerup at every corner.
    * - B3
      - The VCO's schematic alone now runs about 40 % fast and misses the trim rows, so a model characterised on it, or a DAC fault planted in its schematic only, proves nothing. The specification also asks schematics to carry estimated wire loads.

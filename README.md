@@ -28,75 +28,122 @@ The blocks and their main signals are shown below. Every analog block is a SPICE
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit and the worst figure over the corners it is judged at. Every figure comes from one whole `signoff run` of each configuration in signoff/, made by `.ci/run` in a fresh clone with an empty HOME (the run of the commit before these figures were written in). In every whole-circuit bench the core and the booster are simulated from their extracted layout (capacitance only) and the VCO, the phase generator and the start-up block from their schematic, which the table calls "extracted core". Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 125 C, high passives) and ff_hot (1.95 V, 125 C, low passives); mismatch runs are 10 fixed seeds at tt.
+The table below gives every row of the specification with its limit and the worst figure over the corners it is judged at. Every figure comes from one whole `signoff run` of each configuration in signoff/, made by `.ci/run` in a fresh clone with an empty HOME (the run on commit 5a9559f described below). In every whole-circuit bench all five analog blocks are simulated from their extracted layout (capacitance only), which the table calls "extracted". Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 125 C, high passives) and ff_hot (1.95 V, 125 C, low passives); mismatch runs are 10 fixed seeds at tt.
 
 | row | limit | measured | corner | source | bench |
 |-----|-------|----------|--------|--------|-------|
-| VOUT at 200 uA, whole circuit, typical corner | at least 1.85 x VIN | 1.914 x VIN | tt | extracted core | top |
-| VOUT at 200 uA, every corner | at least 1.85 x VIN | 1.906 x VIN | ss_hot | extracted core | top |
-| VOUT at 200 uA with the extracted core | at least 1.85 x VIN | 1.906 x VIN | ss_hot | extracted core | top |
-| output ripple at 200 uA with the extracted core | at most 40 mV | 26.6 mV | ff_hot | extracted core | top |
-| power efficiency at 200 uA, logic included | at least 65 % | 67.18 % (68.47 % for the analog blocks alone) | ff_hot | extracted core, logic on standard cells | top |
-| clock error after calibration | at most 5 % | 1.64 % | ff_hot | schematic | clock |
-| clock error after calibration, mismatch | at most 5 % | 1.70 % | tt, sample 2 | schematic | clock |
-| clock error before calibration (reported) | none | 14.7 %, 11.6 % over mismatch | ff_hot, tt sample 1 | schematic | clock |
-| enable to READY at full load | at most 30 us | 25.5 us | tt | extracted core | top |
-| enable to VOUT at 90 % at full load | at most 30 us | 5.6 us | ss_cold | extracted core | top |
-| no-load supply current, logic included | at most 350 uA | 136.2 uA (8.2 uA of it the logic) | tt | extracted core, logic on standard cells | noload |
-| VOUT at 200 uA, stretch | at least 1.9 x VIN | 1.906 x VIN | ss_hot | extracted core | top |
-| clock error after calibration, stretch | at most 3 % | 1.64 % | ff_hot | schematic | clock |
-| power-up with EN tied to VIN, 2 us ramp | at most 30 us | 27.6 us | ss_cold | extracted core | powerup |
-| clock error after a power-up calibration | at most 5 % | 1.79 % | ss_hot | extracted core | powerup |
-| model against transistors, VOUT at 200 uA | at most 30 mV | 2.34 mV | ss_hot | model against extracted core | model |
+| VOUT at 200 uA, whole circuit, typical corner | at least 1.85 x VIN | 1.910 x VIN | tt | extracted | top |
+| VOUT at 200 uA, every corner | at least 1.85 x VIN | 1.881 x VIN | ss_hot | extracted | top |
+| VOUT at 200 uA with the extracted core | at least 1.85 x VIN | 1.881 x VIN | ss_hot | extracted | top |
+| output ripple at 200 uA with the extracted core | at most 40 mV | 26.18 mV | ff_hot | extracted | top |
+| power efficiency at 200 uA, logic included | at least 65 % | 65.83 % | ff_hot | extracted, logic on standard cells | top |
+| clock error after calibration | at most 5 % | 1.360 % | ss_cold | extracted | clock |
+| clock error after calibration, mismatch | at most 5 % | 1.880 % | tt sample 3 | extracted | clock |
+| clock error before calibration (reported) | none | 18.6 % | ff_hot | extracted | clock |
+| clock error before calibration, mismatch (reported) | none | 14.4 % | tt sample 10 | extracted | clock |
+| enable to READY at full load | at most 30 us | 25.50 us | ff_hot | extracted | top |
+| enable to VOUT at 90 % at full load | at most 30 us | 6.779 us | ss_cold | extracted | top |
+| no-load supply current, logic included | at most 350 uA | 145.2 uA | tt | extracted, logic on standard cells | noload |
+| VOUT at 200 uA, stretch | at least 1.9 x VIN | 1.881 x VIN, missed | ss_hot | extracted | top |
+| clock error after calibration, stretch | at most 3 % | 1.360 % | ss_cold | extracted | clock |
+| power-up with EN tied to VIN, 2 us ramp | at most 30 us | 27.62 us | ss_hot | extracted | powerup |
+| clock error after a power-up calibration | at most 5 % | 1.369 % | ss_cold | extracted | powerup |
+| model against transistors, VOUT at 200 uA | at most 30 mV | 6.066 mV | ss_cold | model against extracted | model |
 | logic bench failures | 0 | 0 | | RTL, Icarus | logic |
 | unknown outputs after reset | 0 | 0 | | RTL, Icarus | reset |
 | routing violations of the routed logic | 0 | 0 | | OpenROAD flow, sky130hd | flow |
-| setup slack, slow and fast, 5 % derate | at least 0 ns | 28.04 ns, 29.17 ns | ss 1.6 V 100 C, ff 1.95 V -40 C Liberty | OpenSTA on the routed netlist | flow |
-| hold slack, slow and fast, 5 % derate | at least 0 ns | 0.276 ns, 0.102 ns | ss 1.6 V 100 C, ff 1.95 V -40 C Liberty | OpenSTA on the routed netlist | flow |
+| setup slack, slow corner, 5 % derate | at least 0 ns | 28.04 ns | ss 1.6 V 100 C Liberty | OpenSTA on the routed netlist | flow |
+| setup slack, fast corner, 5 % derate | at least 0 ns | 29.17 ns | ff 1.95 V -40 C Liberty | OpenSTA on the routed netlist | flow |
+| hold slack, slow corner, 5 % derate | at least 0 ns | 0.276 ns | ss 1.6 V 100 C Liberty | OpenSTA on the routed netlist | flow |
+| hold slack, fast corner, 5 % derate | at least 0 ns | 0.102 ns | ff 1.95 V -40 C Liberty | OpenSTA on the routed netlist | flow |
 
-The logic's supply current in efficiency_pct and in the no-load current is simulated on transistors. The top and no-load benches are command benches (benches/top.py and benches/noload.py). Each runs its whole-circuit deck with the logic in d_cosim driving the DAC, records CLK, REFCLK and VIN, and then simulates the flow's routed netlist on the kit's standard-cell SPICE (build/flow/shrydo_cal_gates.spice, written by flow/gates_spice.py from the flow's 6_final.v) in a second transient at the same corner. That transient is driven by the recorded clocks from READY + 1.8 us to READY + 5 us after a 100 ns reset, and its supply current over the last 1.5 us, the window in which the efficiency is measured, is added to the input. The replayed gates run a search window, so their counters run as after READY, but the tracking sum, one 10-bit addition a window, is not exercised. The logic drew 6.8 to 11.0 uA over the corners (11.0 uA at ff_hot). Simulating the gates inside the 67 us whole-circuit run would have cost over an hour a corner (design notes, section 7.1).
+The logic's supply current in efficiency_pct and in the no-load current is simulated on transistors. The top and no-load benches are command benches (benches/top.py and benches/noload.py). Each runs its whole-circuit deck with the logic in d_cosim driving the DAC, records CLK, REFCLK and VIN, and then simulates the flow's routed netlist on the kit's standard-cell SPICE (build/flow/shrydo_cal_gates.spice, written by flow/gates_spice.py from the flow's 6_final.v) in a second transient at the same corner. That transient is driven by the recorded clocks from READY + 1.8 us to READY + 5 us after a 100 ns reset, and its supply current over the last 1.5 us, the window in which the efficiency is measured, is added to the input. The replayed gates run a search window, so their counters run as after READY, but the tracking sum, one 10-bit addition a window, is not exercised. Simulating the gates inside the whole-circuit run would have cost over an hour a corner (design notes, section 7.1).
 
-The model bench (model/model_bench.py) characterises the Python model at each corner from block simulations: the VCO at all 32 codes, CFLY and the plates by a small-signal run of the extracted core, the conduction times and overhead currents from the VCO, phase generator, booster, start-up block and extracted core with VOUT held, and each switch's on-resistance at its own gate drive on the extracted core at DC. It then runs the whole circuit at 200 uA with the trim held at the code that the model's search picks, and compares the average VOUT. The model's output resistance is the exact steady state of the switched flying capacitor, which tends to the slow-switching limit 1/(CFLY f) and the fast-switching limit R1/D1 + R2/D2. At tt it gave 624 ohm (613.7 ohm slow-switching, 210 ohm fast-switching) and VOUT within 0.27 mV of the transistors; the worst corner was ss_hot with 2.34 mV.
+The model bench (model/model_bench.py) characterises the Python model at each corner from block simulations: the VCO at all 32 codes, CFLY and the plates by a small-signal run of the extracted core, the conduction times and overhead currents from the VCO, phase generator, booster, start-up block and extracted core with VOUT held, and each switch's on-resistance at its own gate drive on the extracted core at DC. It then runs the whole circuit at 200 uA with the trim held at the code that the model's search picks, and compares the average VOUT.
 
-The whole-circuit configuration carries two planted faults, each a patch applied to a copy: one unit of bit 3 of the VCO's DAC left on a net of its own in the netlist generator, which the DNL row caught at 1.06 LSB, and the search keeping a bit in the wrong sense, which the logic bench caught with 5,832 failures.
+The whole-circuit configuration carries two planted faults, each a patch applied to a copy: one unit of bit 3 of the VCO's DAC drawn and netlisted as a grounded dummy, which the VCO bench's DNL row catches, and the search keeping a bit in the wrong sense, which the logic bench catches.
 
-The clock bench calibrates against a REFCLK of 25 % duty (100 ns high), and the whole-circuit benches against 50 %. The project adds the rows below, which hold the design to the cases its design reviews found.
+The clock bench calibrates against a REFCLK of 25 % duty (100 ns high), and the whole-circuit benches against 50 %. The project adds the rows below, which hold the design to the cases its design reviews found. MTP has a well of its own (NWT), so TOP and VOUT are judged against NWT and every other PMOS on VHIGH against VHIGH.
 
 | row | limit | measured | corner | source | bench |
 |-----|-------|----------|--------|--------|-------|
-| PMOS junction forward bias from enable | at most 0.4 V | 0.324 V | ff_hot | extracted core | top |
-| PMOS junction forward bias from the supply ramp | at most 0.4 V | 0.330 V | ss_cold | extracted core | powerup |
-| VHIGH shortfall below the higher rail from enable | at most 0.2 V | 0.079 V | ff_hot | extracted core | top |
-| VHIGH shortfall below the higher rail from the supply ramp | at most 0.2 V | 0.078 V | ss_cold | extracted core | powerup |
-| n+ node below VSS from enable | at most 0.4 V | 0.272 V | ss_cold | extracted core | top |
-| n+ node below VSS from the supply ramp | at most 0.4 V | 0.372 V | tt | extracted core | powerup |
-| READY again after EN is taken low for 2 us and raised | at most 30 us | 25.6 us | tt | extracted core | top |
-| clock error after that second calibration | at most 5 % | 1.63 % | ff_hot | extracted core | top |
-| clock error after tracking VIN from 1.6 to 1.95 V (stretch 3 %) | at most 5 % | 2.20 % | tt | schematic | clockdrift |
-| clock error after tracking VIN from 1.95 to 1.6 V (stretch 3 %) | at most 5 % | 1.79 % | ss_hot | schematic | clockdrift |
-| READY before VIN moves in the drift bench | at least 0.5 us | 1.53 us | ss_hot | schematic | clockdrift |
-| selector switching point from VIN, and over mismatch | at most 50 mV | 22.8 mV, 28.6 mV | ff_hot, tt sample 2 | schematic | start |
-| VHIGH shortfall as VOUT crosses VIN, and over mismatch | at most 0.2 V | 0.091 V, 0.167 V | ss_hot, tt sample 2 | schematic | start |
-| power-on reset release, and over mismatch | 1.0 to 1.5 V | 1.18 to 1.32 V, 1.25 to 1.27 V | ff_hot to ss_cold, tt | schematic | start |
-| gap between MBN and MBS or MBP | at least 1 ns | 2.24 ns | ff_hot, VLOW high | schematic | phase |
-| overlap of MBN with MBS or MBP | 0 ns | 0 ns | every case | schematic | phase |
-| VCO at code 0, and over mismatch | at most 9.5 MHz | 7.76 MHz, 8.13 MHz | ff_hot, ff_hot sample 1 | schematic | trim |
-| VCO at code 31, and over mismatch | at least 10.5 MHz | 12.20 MHz, 11.59 MHz | ss_hot, ss_cold sample 3 | schematic | trim |
-| largest VCO step at code 0 and the carries, and over mismatch | at most 3.1 % | 2.99 %, 2.93 % | ss_hot, tt sample 8 | schematic | step |
-| smallest VCO step | at least 0.5 % | 1.71 % | ss_cold | schematic | step |
-| DNL of the VCO over its 32 codes | at most 0.5 LSB | 0.025 LSB | tt | schematic | model |
+| PMOS junction forward bias from enable | at most 0.4 V | 0.308 V | tt | extracted | top |
+| PMOS junction forward bias from the supply ramp | at most 0.4 V | 0.32 V | tt | extracted | powerup |
+| PMOS junction forward bias on a 40 us supply ramp | at most 0.4 V | no figure at ss_cold (run ended 60 us into a 40 us ramp, before READY + 4.5 us); 0.330 V at tt | tt, ss_cold | extracted | powerup |
+| PMOS junction forward bias through EN low and the second calibration | at most 0.4 V | 0.333 V | tt | extracted | reenable |
+| PMOS junction forward bias through a 1 mA load step and 0.3 V supply steps | at most 0.4 V | 0.337 V | ss_hot | extracted | disturb |
+| VHIGH shortfall below the higher rail from enable | at most 0.2 V | 0.131 V | ff_hot | extracted | top |
+| VHIGH shortfall below the higher rail from the supply ramp | at most 0.2 V | 0.111 V | tt | extracted | powerup |
+| n+ node below VSS from enable | at most 0.4 V | 0.342 V | ss_cold | extracted | top |
+| n+ node below VSS from the supply ramp | at most 0.4 V | 0.364 V | tt | extracted | powerup |
+| n+ node below VSS on a 40 us supply ramp | at most 0.4 V | no figure at ss_cold (as above); 0.267 V at tt | tt, ss_cold | extracted | powerup |
+| n+ node below VSS through EN low and the second calibration | at most 0.4 V | 0.27 V | ss_cold | extracted | reenable |
+| n+ node below VSS through the load and supply steps | at most 0.4 V | 0.274 V | ss_cold | extracted | disturb |
+| VOUT after the load step and after the supply steps, against before | at most 1 % | 0.15 % | ss_cold | extracted | disturb |
+| READY again after EN is taken low for 2 us with VOUT high | at most 30 us | 25.60 us | ss_hot | extracted | reenable |
+| clock error after that second calibration | at most 5 % | 0.709 % | tt | extracted | reenable |
+| clock error after tracking VIN from 1.6 to 1.95 V (stretch 3 %) | at most 5 % | 2.833 % | ss_cold | extracted | clockdrift |
+| clock error after tracking VIN from 1.95 to 1.6 V (stretch 3 %) | at most 5 % | 3.341 %, stretch missed | ss_cold vfrom=1.95 vto=1.6 | extracted | clockdrift |
+| READY before VIN moves in the drift bench | at least 0.5 us | 1.496 us | tt | extracted | clockdrift |
+| selector switching point from VIN | at most 50 mV | 32.31 mV | ss_cold | extracted | start |
+| selector switching point over mismatch | at most 50 mV | 43.37 mV | tt sample 5 | extracted | start |
+| VHIGH shortfall as VOUT crosses VIN | at most 0.2 V | 0.104 V | tt | extracted | start |
+| VHIGH shortfall as VOUT crosses VIN, mismatch | at most 0.2 V | 0.0932 V | tt sample 5 | extracted | start |
+| power-on reset release | 1.0 to 1.5 V | 1.338 V | ss_cold | extracted | start |
+| power-on reset release over mismatch | 1.0 to 1.5 V | 1.283 V | tt sample 7 | extracted | start |
+| gap between MBN and MBS or MBP | at least 1 ns | 4.448 ns | ff_hot soft=0 vlow=1 | extracted | phase |
+| overlap of MBN with MBS or MBP | 0 ns | 0 ns | tt soft=0 vlow=0 | extracted | phase |
+| VCO at code 0 | at most 9.5 MHz | 8.504 MHz | ff_hot | extracted | trim |
+| VCO at code 0 over mismatch | at most 9.5 MHz | 8.769 MHz | ff_hot sample 10 | extracted | trim |
+| VCO at code 31 | at least 10.5 MHz | 12.00 MHz | ss_cold | extracted | trim |
+| VCO at code 31 over mismatch | at least 10.5 MHz | 11.51 MHz | ss_cold sample 5 | extracted | trim |
+| largest VCO step at code 0 and the carries | at most 3.1 % | 2.489 % | ss_hot | extracted | step |
+| largest VCO step over mismatch | at most 3.1 % | 2.467 % | tt sample 6 | extracted | step |
+| smallest VCO step | at least 0.5 % | 1.437 % | ss_cold | extracted | step |
+| DNL of the VCO over its 32 codes (model's DNL on the VCO's table) | at most 0.5 LSB | 0.0201 LSB | tt | extracted | vco |
 
-The drawn blocks' own rows are in section 3. Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. The figures above come from `.ci/run` on commit 2404ba5 in a fresh clone with an empty HOME, which ended SIGNOFF PASS for all three configurations and exited with 0 in 1,992 s. A repeat on commit 5d37e29, which changes only documents, record texts and a comment, gave the same table and SIGNOFF PASS for all three, exited with 0, and took 1,853 s of wall time and 11,841 s of user CPU time on 8 cores (measured with time). That is 53 s over the 30-minute aim, which stands in signoff/pending. The whole-circuit configuration's specification check took 1,461 s, and its planted faults, which sign-off runs after it, 249 s, most of it the model bench's rerun at tt for the DAC fault. Most of the specification check is the whole-circuit runs: each top run with the 528 extracted MIM units takes 12 to 13 minutes before the logic's replay. The three configurations run side by side, because the drawn blocks' DRC runs on one thread, and the flow and the layouts are built side by side before them.
+The drawn blocks' own rows are in section 3. Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. That run (commit 5a9559f, fresh clone, empty HOME, no shared/ beside it, so the lock check was not applicable) took 3,001 s of wall time and 20,465 s of user CPU time on 8 cores (measured with time), with two records running beside it at the lowest priority. It ended SIGNOFF PASS for the five drawn blocks' configurations and SIGNOFF FAIL for the whole circuit, because the two rows on the 40 us ramp gave no figure at ss_cold: READY rises about 60 us after the start of that ramp at ss_cold, and the run stopped at 60 us. Every other row of the whole-circuit configuration was met. The ramp rows now run to 70 us (a run outside CI of the powerup bench at tt and ss_cold with that stop is given in signoff/pending), and no whole CI run has been made since. CI is over the specification's 30-minute aim, which stands in signoff/pending.
+
+The simulation minutes of every bench in that run, from its run folders (records/ci_minutes.py, printed by `make check`), are given in the table below. Each run is one ngspice process on one core, so the minutes are CPU minutes; the runs of one check share the 8 cores side by side.
+
+| configuration | bench | runs | minutes |
+|---|---|---|---|
+| shrydo | clock | 14 | 39.8 |
+| shrydo | clockdrift | 8 | 59.3 |
+| shrydo | disturb | 4 | 23.9 |
+| shrydo | flow | 1 | 0.0 |
+| shrydo | logic | 1 | 0.1 |
+| shrydo | model | 4 | 26.5 |
+| shrydo | noload | 1 | 10.6 |
+| shrydo | phase | 16 | 2.0 |
+| shrydo | powerup | 6 | 54.9 |
+| shrydo | reenable | 4 | 34.6 |
+| shrydo | reset | 1 | 0.0 |
+| shrydo | start | 14 | 11.6 |
+| shrydo | step | 14 | 12.6 |
+| shrydo | top | 4 | 44.0 |
+| shrydo | trim | 34 | 12.5 |
+| shrydo | vco | 1 | 2.9 |
+| shrydo_boost | boost_drive | 3 | 0.3 |
+| shrydo_core | core_rout | 3 | 0.6 |
+| shrydo_phase | phase | 12 | 3.9 |
+| shrydo_start | start | 3 | 4.7 |
+| shrydo_vco | trim | 3 | 2.3 |
+| all | | | 347.1 |
 
 ## 3 Drawn blocks
 
-Every analog block is drawn by one Magic Tcl script under layout/, from the kit's device generators with no router, and `make layout` writes its GDS and a LEF abstract. Each block has a configuration of kind analog of its own (DRC, LVS, extraction, its LEF, and its own row at tt, ss_cold and ff_hot), and the whole-circuit configuration simulates the capacitance-only extraction of all five in every bench. The figures below come from `signoff run` on each block's configuration (CI_RUN_PLACEHOLDER).
+Every analog block is drawn by one Magic Tcl script under layout/, from the kit's device generators with no router, and `make layout` writes its GDS and a LEF abstract. Each block has a configuration of kind analog of its own (DRC, LVS, extraction, its LEF, and its own row at tt, ss_cold and ff_hot), and the whole-circuit configuration simulates the capacitance-only extraction of all five in every bench. The figures below come from `signoff run` on each block's configuration in the CI run named in section 2. Each block's extraction adds wiring of 47152 fF (core, most of it the MIM plates' own overlap), 568 fF (booster), 1391 fF (VCO), 670 fF (phase generator) and 2668 fF (start-up block).
 
 | block | outline | area | DRC | LVS | own row | planted fault |
 |-------|---------|------|-----|-----|---------|---------------|
-DRAWN_ROWS_PLACEHOLDER
+| shrydo_core | 1467.9 x 430.1 um | 0.6313 mm2 | 0 errors | match | output resistance at 10 MHz and 200 uA, at most 765.6 ohm (ff_hot) against 800 ohm | one CFLY top plate left open, caught by LVS |
+| shrydo_start | 237.4 x 191.6 um | 0.0455 mm2 | 0 errors | match | power-on reset release 1.194 to 1.338 V (ff_hot to ss_cold) against 1.0 to 1.5 V | none |
+| shrydo_vco | 283.0 x 76.1 um | 0.0216 mm2 | 0 errors | match | code 0 at most 8.50 MHz (ff_hot) against 9.5 MHz, code 31 at least 12.00 MHz (ss_cold) against 10.5 MHz | none of its own; the whole circuit's DAC fault is drawn in its layout |
+| shrydo_boost | 120.7 x 59.4 um | 0.0072 mm2 | 0 errors | match | GTN at 1.934 to 1.952 x VIN, GTP swing 1.000 x VHIGH | CBA at a tenth of its size, caught by the GTN row |
+| shrydo_phase | 113.3 x 58.7 um | 0.0066 mm2 | 0 errors | match | smallest bottom-switch gap 4.45 ns (ff_hot, VLOW high) against 1 ns | none |
 
-The calibration logic is placed and routed by the flow on a die of 7006.5 um2 (0.0070 mm2, `finish__design__die__area` of the flow's metrics), so the drawn IP, the five blocks and the logic, takes AREA_PLACEHOLDER against the 0.65 mm2 that the plan budgets. The blocks are not yet placed in one top-level layout.
+The calibration logic is placed and routed by the flow on a die of 7006.5 um2 (0.0070 mm2, `finish__design__die__area` of the flow's metrics), so the drawn IP, the five blocks and the logic, takes 0.7192 mm2 against the 0.65 mm2 that the plan budgets. The blocks are not yet placed in one top-level layout.
 
 The matching that each block needs is drawn as below, and each layout's picture is doc/shrydo_BLOCK_layout.png (`make layout-image`).
 
@@ -121,7 +168,7 @@ Runs too long for CI are make targets whose output is committed under doc/, fail
 | `make load-regulation` | doc/load_regulation.rst, doc/load_regulation.csv, doc/ripple_spectrum.csv | the model from 0 to 400 uA at the locked corners, the whole circuit with the trim held at 0, 100, 200 and 400 uA at tt and ff_hot, and the spectrum of the model's ripple over 20,000 cycles at tt |
 | `make calsweep` | doc/calibration_sweep.rst, doc/calibration_sweep.csv | the VCO stepped through its 32 codes at tt over -40, 0, 27, 85 and 125 C and 1.6, 1.8 and 1.95 V, with the model's search and tracking on each code table |
 | `make dac-mismatch` | doc/dac_mismatch.rst | the same VCO bench with ten fixed-seed mismatch samples at tt, ff_hot and ss_hot |
-| `make disturbances` | doc/disturbances.rst | the powerup bench on supply ramps of 2, 10, 40, 100 and 400 us at tt and of 40 and 100 us at ss_cold and ff_hot, and the disturb bench with VOUT shorted through 10 ohm for 2 us at tt, ss_cold and ff_hot |
+| `make disturbances` | doc/disturbances.rst, not yet written (signoff/pending) | the powerup bench on supply ramps of 2, 10, 40, 100 and 400 us at tt and of 40 and 100 us at ss_cold and ff_hot, and the disturb bench with VOUT shorted through 10 ohm for 2 us at tt, ss_cold and ff_hot |
 | `make mim-overlap` | doc/mim_overlap.rst | the core's own row at tt, ss_cold and ff_hot and the top bench at ss_hot and ff_hot with the MIM plates' own overlap taken out of the core's extraction |
 | `make core-rc` | doc/core_rc.rst | the model bench at the locked corners with the core extracted with resistance and capacitance |
 
@@ -131,7 +178,7 @@ The load-regulation record holds the model characterised at each locked corner. 
 
 Over temperature and supply at tt the model's search on the schematic's code table left the clock within 2.03 % of 10 MHz at every point, against an untrimmed error at code 16 of -1.94 to 12.89 %, and the largest DNL was 0.061 LSB (doc/calibration_sweep.rst). Over ten fixed-seed mismatch samples at each of tt, ff_hot and ss_hot the largest DNL was 0.173 LSB and the largest step over all 31 codes 3.08 % (doc/dac_mismatch.rst).
 
-With the core extracted with resistance, VOUT at 200 uA was at least 1.900 x VIN (ss_hot), the ripple at most 31.4 mV (ff_hot, against 26.6 mV with capacitance only) and the model within 3.4 mV of the transistors (doc/core_rc.rst). On a 40 us supply ramp at tt READY rose 53.2 us after the start of the ramp with the clock 0.35 % from 10 MHz, but the top plate rose 0.50 V above VHIGH, over the 0.4 V that the junction rows hold on the 2 us ramp (doc/slow_ramp.rst). That stands in signoff/pending.
+With the core extracted with resistance, VOUT at 200 uA was at least 1.900 x VIN (ss_hot), the ripple at most 31.4 mV (ff_hot, against 26.6 mV with capacitance only) and the model within 3.4 mV of the transistors (doc/core_rc.rst). The records of this section that predate this change (crossings, mismatch, load regulation, calibration sweep, DAC mismatch and core-rc) were made before the VCO, the phase generator and the start-up block were drawn and before the switches were trimmed, and were not run again. `make disturbances` was not run to completion on the final design (signoff/pending).
 
 `make datasheet` installs matplotlib and draws doc/load_regulation.png, doc/ripple_spectrum.png, doc/calibration_sweep.png and doc/startup.png from these records, with their captions in doc/figures.rst. The start-up plot comes from one run of `signoff sim signoff/shrydo.toml top --corner tt` (extracted core and booster), which gave READY 25.5 us after EN.
 
