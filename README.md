@@ -102,7 +102,7 @@ The clock bench calibrates against a REFCLK of 25 % duty (100 ns high), and the 
 | smallest VCO step | at least 0.5 % | 1.437 % | ss_cold | extracted | step |
 | DNL of the VCO over its 32 codes (model's DNL on the VCO's table) | at most 0.5 LSB | 0.0201 LSB | tt | extracted | vco |
 
-The drawn blocks' own rows are in section 3. Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. That run (commit 5a9559f, fresh clone, empty HOME, no shared/ beside it, so the lock check was not applicable) took 3,001 s of wall time and 20,465 s of user CPU time on 8 cores (measured with time), with two records running beside it at the lowest priority. It ended SIGNOFF PASS for the five drawn blocks' configurations and SIGNOFF FAIL for the whole circuit, because the two rows on the 40 us ramp gave no figure at ss_cold: READY rises about 60 us after the start of that ramp at ss_cold, and the run stopped at 60 us. Every other row of the whole-circuit configuration was met. The ramp rows now run to 70 us (a run outside CI of the powerup bench at tt and ss_cold with that stop is given in signoff/pending), and no whole CI run has been made since. CI is over the specification's 30-minute aim, which stands in signoff/pending.
+The drawn blocks' own rows are in section 3. Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. That run (commit 5a9559f, fresh clone, empty HOME, no shared/ beside it, so the lock check was not applicable) took 3,001 s of wall time and 20,465 s of user CPU time on 8 cores (measured with time), with two records running beside it at the lowest priority. It ended SIGNOFF PASS for the five drawn blocks' configurations and SIGNOFF FAIL for the whole circuit, because the two rows on the 40 us ramp gave no figure at ss_cold: READY rises about 60 us after the start of that ramp at ss_cold, and the run stopped at 60 us. Every other row of the whole-circuit configuration was met. The ramp rows now run to 70 us, and a run of the powerup bench outside CI with that stop gave 0.369 V of forward bias and 0.306 V below VSS at ss_cold. No whole CI run has been made since. CI is over the specification's 30-minute aim, which stands in signoff/pending.
 
 The simulation minutes of every bench in that run, from its run folders (records/ci_minutes.py, printed by `make check`), are given in the table below. Each run is one ngspice process on one core, so the minutes are CPU minutes; the runs of one check share the 8 cores side by side.
 
