@@ -455,7 +455,7 @@ The top plate forward-biased MTP's well (VHIGH) by 0.50 to 0.72 V on slow supply
    * - W5
      - After VIN steps back up, VOUT recovers with a time constant of about 0.57 us, so a recovery figure taken within 1.2 us of the edge fails.
      - minor
-     - The disturb bench takes VOUT 3 to 4 us after VIN returns and 3 to 4 us after the load step ends.
+     - The disturb bench takes VOUT 3 to 4 us after VIN returns and 4 to 5 us after the load step ends.
      - disturb_recovery at every corner.
 
 12 Review of the floorplans of the VCO, phase generator and start-up block
