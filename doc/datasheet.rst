@@ -62,7 +62,7 @@ REFCLK                  2.5 MHz                  through 50 ohm with 1 ns edges
 Process                 tt, ss, ff               with MIM and poly at typical, high or low
 ======================  =======================  ==========================================
 
-With EN tied to VIN the power-on reset releases the logic once VIN has passed 1.19 to 1.34 V over the corners (start bench, extracted start-up block). On a 2 us supply ramp READY rises within 30 us of the start of the ramp. On slower ramps see section 6. VIN may fall at up to 0.5 V/us. Faster, VOUT stands above 2 x VIN long enough for the bottom plate to rise above VIN into the well of MBP and MBS when MTP closes (design review, W2).
+With EN tied to VIN the power-on reset releases the logic once VIN has passed 1.19 to 1.34 V over the corners (start bench, extracted start-up block). On a 2 us supply ramp READY rises within 30 us of the start of the ramp. With EN tied to VIN the clock row holds on the 2 us ramp. On a 100 us ramp READY rises with the clock more than 5 % from 10 MHz, so with slower ramps EN must rise once VIN is within its range (section 6). Within its range VIN may fall at up to 0.5 V/us. A power-down at that rate with EN high lifts BOT more than 0.4 V above VIN into the well of MBP and MBS, so it fails the junction limit (a run outside CI of the whole circuit with all five blocks extracted and the logic in d_cosim, VIN falling to zero from 1.8 V at tt and from 1.95 V at ff_hot, from a deck that is not in the project). As VIN falls, VOUT stands above 2 x VIN, and BOT floats above VIN while MTP closes first (design review, W2).
 
 4 Electrical characteristics
 ============================
@@ -142,7 +142,7 @@ The figure below shows VOUT and READY from EN at tt.
 
    VOUT and READY from EN rising at 200 uA and tt, extracted core and booster, schematic VCO, phase generator and start-up block, logic in d_cosim. Run: ``signoff sim signoff/shrydo.toml top --corner tt`` (``make datasheet``).
 
-With MTP in a well of its own, the top plate's forward bias on a 40 us supply ramp at tt was 0.330 V and an n+ node went 0.267 V below VSS, with READY 53.6 us after the start of the ramp (CI run of section 4). Slower ramps and the output short (``make disturbances``) were not run to completion on the final design. Runs of it outside CI on an earlier sizing, with MTP at 100 um, kept the forward bias at or below 0.36 V on 100 us ramps at tt, ss_cold and ff_hot, but READY rose while VIN was still rising and the clock was up to 9.8 % from 10 MHz at READY (section 11).
+With MTP in a well of its own, the top plate's forward bias on a 40 us supply ramp at tt was 0.330 V and an n+ node went 0.267 V below VSS, with READY 53.6 us after the start of the ramp (CI run of section 4). On a 100 us ramp at tt the final design fails the clock row: the search decides its MSB while VIN is still low, where the VCO runs slow, so READY rises with the clock more than 5 % from 10 MHz, and tracking then moves it one code a window (a run outside CI of the whole circuit with all five blocks extracted and the logic in d_cosim; design review, F4). The other slower ramps and the output short (``make disturbances``) were not run to completion on the final design. Runs of it outside CI on an earlier sizing, with MTP at 100 um, kept the forward bias at or below 0.36 V on 100 us ramps at tt, ss_cold and ff_hot, but READY rose while VIN was still rising and the clock was up to 9.8 % from 10 MHz at READY (section 11).
 
 7 Model
 =======
@@ -270,8 +270,8 @@ The items below were not run, or were run and not met. Each is also in the READM
 
 - VOUT at 200 uA is 1.881 x VIN at ss_hot (a run outside CI before the CI run of section 4), which meets the specification's 1.85 x VIN but misses the 1.9 x VIN stretch row (section 4). The switches were trimmed for the efficiency at ff_hot once every block was drawn (design notes, section 13).
 - Sign-off's extraction counts each MIM unit's metal4 over its own metal3, so CFLY reads about 4 % large (section 8). With that overlap taken out the core's output resistance at ff_hot is 798.0 ohm against 800 ohm, against 765.6 ohm as sign-off simulates it, and the whole circuit was not run without it (doc/mim_overlap.rst).
-- The disturbance record (``make disturbances``: ramps of 2 to 400 us and VOUT shorted through 10 ohm for 2 us) was not run to completion on the final design, and doc/disturbances.rst is not committed. On an earlier sizing (MTP at 100 um), ramps of 100 us gave READY while VIN was still rising, with the clock 5.1 to 9.8 % from 10 MHz at READY and 3.8 to 6.0 % at the end of the run, 30 us after the ramp. The specification's power-up row is for a 2 us ramp, where the clock is within 1.4 %.
-- VIN falling faster than 0.5 V/us was not run. The design review puts BOT above VIN at such rates (section 3).
+- The disturbance record (``make disturbances``: ramps of 2 to 400 us and VOUT shorted through 10 ohm for 2 us) was not run to completion on the final design, and doc/disturbances.rst is not committed. On the final design the 100 us ramp at tt fails the clock row: READY rises with the clock more than 5 % from 10 MHz (section 6). On an earlier sizing (MTP at 100 um), ramps of 100 us gave READY while VIN was still rising, with the clock 5.1 to 9.8 % from 10 MHz at READY and 3.8 to 6.0 % at the end of the run, 30 us after the ramp. The specification's power-up row is for a 2 us ramp, where the clock is within 1.4 %.
+- VIN falling faster than 0.5 V/us was not run. The design review puts BOT above VIN at such rates, and a power-down at 0.5 V/us with EN high fails the junction limit (section 3).
 - The n-well guard ring on VIN around MTP's own well, which the design review asks for against latch-up, is not drawn. ngspice has no substrate model, so no run shows the difference.
 - At the crossing of ss, 1.6 V and -40 C with low passives VOUT was 1.893 x VIN (doc/crossings.rst). The crossings were run before the VCO, the phase generator and the start-up block were drawn and before the switches were trimmed, and were not run again.
 - The model bench compares the model with the whole circuit with the trim held at the model's code, not with the calibrated run of the top bench.

@@ -534,3 +534,16 @@ MTP was first cut to 100 um and MBP halved to 180 um. The efficiency at ff_hot r
 13.2 Sizes kept
 ---------------
 MTP is now 140 um, so it settles TOP nearly as fast as before, and MTN was cut from 260 to 160 um, which cuts the charge that the booster's bootstrap capacitor delivers each cycle. MBP stays at 180 um, and MWS's length was doubled to 16 um, which halves the replica's current from VHIGH.
+
+14 Supply outside the power-up row
+==================================
+
+The two failures below were seen on the final design in runs outside CI of the whole circuit with all five blocks extracted and the logic in d_cosim. Neither is a row of the specification, and the design was not changed for them. The datasheet's operating conditions exclude both (datasheet, section 3).
+
+14.1 Clock off at READY on a 100 us ramp
+----------------------------------------
+With EN tied to VIN and VIN ramped from zero to 1.8 V in 100 us at tt, READY rose with the clock more than 5 % from 10 MHz. The search decides its MSB while VIN is still low, where the VCO runs slow, and tracking then moves one code a window (design review, F4). Fix: with ramps slower than 2 us, EN must rise once VIN is within its range.
+
+14.2 Bottom plate above VIN in a power-down
+-------------------------------------------
+With EN high and VIN falling to zero at 0.5 V/us, from 1.8 V at tt and from 1.95 V at ff_hot, BOT rose more than 0.4 V above VIN into the well of MBP and MBS. As VIN falls VOUT stands above 2 x VIN, and BOT floats above VIN while MTP closes first (design review, W2). Fix: the fall of 0.5 V/us is allowed only within VIN's range.
