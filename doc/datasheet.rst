@@ -62,7 +62,7 @@ REFCLK                  2.5 MHz                  through 50 ohm with 1 ns edges
 Process                 tt, ss, ff               with MIM and poly at typical, high or low
 ======================  =======================  ==========================================
 
-With EN tied to VIN the power-on reset releases the logic once VIN has passed 1.19 to 1.34 V over the corners (start bench, extracted start-up block). On a 2 us supply ramp READY rises within 30 us of the start of the ramp. With EN tied to VIN the clock row holds on the 2 us ramp. On a 100 us ramp READY rises with the clock more than 5 % from 10 MHz, so with slower ramps EN must rise once VIN is within its range (section 6). Within its range VIN may fall at up to 0.5 V/us. A power-down at that rate with EN high lifts BOT more than 0.4 V above VIN into the well of MBP and MBS, so it fails the junction limit (a run outside CI of the whole circuit with all five blocks extracted and the logic in d_cosim, VIN falling to zero from 1.8 V at tt and from 1.95 V at ff_hot, from a deck that is not in the project). As VIN falls, VOUT stands above 2 x VIN, and BOT floats above VIN while MTP closes first (design review, W2).
+With EN tied to VIN the power-on reset releases the logic once VIN has passed 1.19 to 1.34 V over the corners (start bench, extracted start-up block). On a 2 us supply ramp READY rises within 30 us of the start of the ramp. With EN tied to VIN the clock row holds on the 2 us ramp. On a 100 us ramp at tt READY rises with the clock more than 5 % from 10 MHz, so with slower ramps EN must rise once VIN is within its range (section 6). Within its range VIN may fall at up to 0.5 V/us. A power-down at that rate with EN high lifts BOT more than 0.4 V above VIN into the well of MBP and MBS, so it fails the junction limit (a run outside CI of the whole circuit with all five blocks extracted and the logic in d_cosim, VIN falling to zero from 1.8 V at tt and from 1.95 V at ff_hot, from a deck that is not in the project). As VIN falls, VOUT stands above 2 x VIN, and BOT floats above VIN while MTP closes first (design review, W2).
 
 4 Electrical characteristics
 ============================

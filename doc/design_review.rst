@@ -441,7 +441,7 @@ The top plate forward-biased MTP's well (VHIGH) by 0.50 to 0.72 V on slow supply
      - As VIN falls, VOUT stands above 2 x VIN and the current through MTP reverses, so TOP sits below VOUT. A switch that ties NWT to TOP then forward-biases VOUT's diffusion, and BOT floats above VIN while MTP closes first (0.41 V for a fall from 1.95 to 1.6 V in 0.44 us at ff). The planned 0.3 V steps in 1 us give about 0.17 V and cannot show it.
      - minor
      - The switch from TOP now conducts only while TOP is above the well (design notes, section 8.3), so a reverse current leaves NWT on VHIGH. BOT above VIN is not mended. The datasheet allows a fall of 0.5 V/us only within VIN's range, because a power-down at that rate with EN high lifts BOT more than 0.4 V above VIN.
-     - disturb_junction at every corner (BOT, TOP and VOUT), for 0.3 V steps within VIN's range; no bench takes VIN below 1.6 V with the pump running.
+     - disturb_junction at every corner (BOT, TOP and VOUT), for 0.3 V steps within VIN's range; no bench lets VIN fall below 1.6 V with the pump running.
    * - W3
      - In an output short MTP closes with TOP at VIN and VOUT near 0, so BOT is pulled to -0.49 V, and VHIGH sags below VIN. The change mends neither.
      - minor
