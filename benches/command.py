@@ -12,6 +12,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # blocks that signoff supplies through $SIGNOFF_NETLIST
 BLOCKS = ("shrydo_core", "shrydo_boost", "shrydo_phase", "shrydo_vco", "shrydo_start")
 
+# ngspice lowercases the netlist, d_cosim's file name included, so the
+# compiled logic is reached through a lowercase link in the run folder
+# rather than through the project's path, which may hold capitals
+COSIM = "$ROOT/build/rtl/shrydo_cal.vvp"
+COSIM_LINK = "shrydo_cal.vvp"
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|timestep too small|"
                    r"could not find|unknown subckt|no such vector", re.IGNORECASE)
@@ -50,7 +56,8 @@ def top_level():
             if name in BLOCKS:
                 continue
             # inlined, because d_cosim's path in it names $ROOT
-            line = (ROOT / "cells" / words[1]).read_text().replace("$ROOT", str(ROOT))
+            line = (ROOT / "cells" / words[1]).read_text().replace(COSIM, "./" + COSIM_LINK)
+            line = line.replace("$ROOT", str(ROOT))
         lines.append(line)
     return "\n".join(lines)
 
@@ -82,9 +89,22 @@ def parse(text):
     return figures
 
 
+def link_cosim(folder):
+    """The lowercase link to the compiled logic that the deck's d_cosim names."""
+    target = pathlib.Path(COSIM.replace("$ROOT", str(ROOT)))
+    if not target.is_file():
+        raise BenchError(f"the compiled logic is missing: {target}")
+    link = pathlib.Path(folder) / COSIM_LINK
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(target)
+
+
 def run(deck, name, folder, timeout=1800):
     """Run one deck in ngspice and return its printed figures."""
     folder = pathlib.Path(folder)
+    if "./" + COSIM_LINK in deck:
+        link_cosim(folder)
     (folder / f"{name}.sp").write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,

@@ -251,6 +251,10 @@ The synchroniser sampled REFCLK's level with the VCO clock, so a high time short
 ------------------------------
 After READY a count outside 47 to 49 stepped the code. One count is 2.1 % and a code step up to 2.9 %, so the tracked clock could rest 4.7 % from 10 MHz. Tracking now sums four windows and steps outside 188 to 196, which holds a step of up to 3.7 % without hunting even where the sum reads one count off at each end, and a single window outside 45 to 51 steps at once so that a large supply move is followed window by window. A band of 190 to 194 made the logic bench's 3.7 % and 4.2 % DAC-step cases reverse direction every decision.
 
+4.8 Logic not loaded from a path with capitals
+----------------------------------------------
+The top and no-load benches wrote the project's absolute path into d_cosim's file name. ngspice lowercases the netlist, so in a clone whose path held capitals Icarus could not open the compiled logic, d_cosim reported no ports, READY never rose, and every row of both benches gave no figure (.ci/run in a fresh clone under a mktemp folder). The benches now link the compiled logic into the run folder under a lowercase name and name that link, as sign-off does for its own decks. test_command_benches covers the link and a missing compiled file.
+
 5 Core layout
 =============
 

@@ -41,7 +41,29 @@ def test_top_level_drops_the_blocks_only():
     for block in command.BLOCKS:
         assert f".include {block}.spice" not in text
     assert ".subckt shrydo_logic " in text
-    assert "$ROOT" not in text and str(ROOT / "build" / "rtl" / "shrydo_cal.vvp") in text
+    assert "$ROOT" not in text
+    # d_cosim names a lowercase link in the run folder, never the project's path
+    assert 'sim_args=["./shrydo_cal.vvp"]' in text
+    assert str(ROOT / "build" / "rtl" / "shrydo_cal.vvp") not in text
+
+
+def test_cosim_link_in_the_run_folder(tmp_path, monkeypatch):
+    compiled = tmp_path / "Mixed" / "build" / "rtl" / "shrydo_cal.vvp"
+    compiled.parent.mkdir(parents=True)
+    compiled.write_text("compiled logic")
+    monkeypatch.setattr(command, "ROOT", tmp_path / "Mixed")
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    command.link_cosim(folder)
+    command.link_cosim(folder)
+    assert (folder / "shrydo_cal.vvp").resolve() == compiled.resolve()
+    assert (folder / "shrydo_cal.vvp").read_text() == "compiled logic"
+
+
+def test_cosim_link_fails_without_the_compiled_logic(tmp_path, monkeypatch):
+    monkeypatch.setattr(command, "ROOT", tmp_path)
+    with pytest.raises(command.BenchError, match="compiled logic is missing"):
+        command.link_cosim(tmp_path)
 
 
 def test_environment_fails_outside_signoff(monkeypatch):
