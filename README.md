@@ -28,7 +28,7 @@ The blocks and their main signals are shown below. Every analog block is a SPICE
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit and the worst figure over the corners it is judged at. Every figure comes from one whole `signoff run` of each configuration in signoff/, made by `.ci/run` in a fresh clone with an empty HOME (the run on commit 5a9559f described below). In every whole-circuit bench all five analog blocks are simulated from their extracted layout (capacitance only), which the table calls "extracted". Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 125 C, high passives) and ff_hot (1.95 V, 125 C, low passives); mismatch runs are 10 fixed seeds at tt.
+The table below gives every row of the specification with its limit and the worst figure over the corners it is judged at. Every figure comes from one whole `signoff run` of each configuration in signoff/, made by `.ci/run` in a fresh clone with an empty HOME (the run on commit 9886827 described below). In every whole-circuit bench all five analog blocks are simulated from their extracted layout (capacitance only), which the table calls "extracted". Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 125 C, high passives) and ff_hot (1.95 V, 125 C, low passives); mismatch runs are 10 fixed seeds at tt.
 
 | row | limit | measured | corner | source | bench |
 |-----|-------|----------|--------|--------|-------|
@@ -69,14 +69,14 @@ The clock bench calibrates against a REFCLK of 25 % duty (100 ns high), and the 
 |-----|-------|----------|--------|--------|-------|
 | PMOS junction forward bias from enable | at most 0.4 V | 0.308 V | tt | extracted | top |
 | PMOS junction forward bias from the supply ramp | at most 0.4 V | 0.32 V | tt | extracted | powerup |
-| PMOS junction forward bias on a 40 us supply ramp | at most 0.4 V | no figure at ss_cold (run ended 60 us into a 40 us ramp, before READY + 4.5 us); 0.330 V at tt | tt, ss_cold | extracted | powerup |
+| PMOS junction forward bias on a 40 us supply ramp | at most 0.4 V | 0.369 V | ss_cold | extracted | powerup |
 | PMOS junction forward bias through EN low and the second calibration | at most 0.4 V | 0.333 V | tt | extracted | reenable |
 | PMOS junction forward bias through a 1 mA load step and 0.3 V supply steps | at most 0.4 V | 0.337 V | ss_hot | extracted | disturb |
 | VHIGH shortfall below the higher rail from enable | at most 0.2 V | 0.131 V | ff_hot | extracted | top |
 | VHIGH shortfall below the higher rail from the supply ramp | at most 0.2 V | 0.111 V | tt | extracted | powerup |
 | n+ node below VSS from enable | at most 0.4 V | 0.342 V | ss_cold | extracted | top |
 | n+ node below VSS from the supply ramp | at most 0.4 V | 0.364 V | tt | extracted | powerup |
-| n+ node below VSS on a 40 us supply ramp | at most 0.4 V | no figure at ss_cold (as above); 0.267 V at tt | tt, ss_cold | extracted | powerup |
+| n+ node below VSS on a 40 us supply ramp | at most 0.4 V | 0.306 V | ss_cold | extracted | powerup |
 | n+ node below VSS through EN low and the second calibration | at most 0.4 V | 0.27 V | ss_cold | extracted | reenable |
 | n+ node below VSS through the load and supply steps | at most 0.4 V | 0.274 V | ss_cold | extracted | disturb |
 | VOUT after the load step and after the supply steps, against before | at most 1 % | 0.15 % | ss_cold | extracted | disturb |
@@ -102,34 +102,34 @@ The clock bench calibrates against a REFCLK of 25 % duty (100 ns high), and the 
 | smallest VCO step | at least 0.5 % | 1.437 % | ss_cold | extracted | step |
 | DNL of the VCO over its 32 codes (model's DNL on the VCO's table) | at most 0.5 LSB | 0.0201 LSB | tt | extracted | vco |
 
-The drawn blocks' own rows are in section 3. Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. That run (commit 5a9559f, fresh clone, empty HOME, no shared/ beside it, so the lock check was not applicable) took 3,001 s of wall time and 20,465 s of user CPU time on 8 cores (measured with time), with two records running beside it at the lowest priority. It ended SIGNOFF PASS for the five drawn blocks' configurations and SIGNOFF FAIL for the whole circuit, because the two rows on the 40 us ramp gave no figure at ss_cold: READY rises about 60 us after the start of that ramp at ss_cold, and the run stopped at 60 us. Every other row of the whole-circuit configuration was met. The ramp rows now run to 70 us, and a run of the powerup bench outside CI with that stop gave 0.369 V of forward bias and 0.306 V below VSS at ss_cold. No whole CI run has been made since. CI is over the specification's 30-minute aim, which stands in signoff/pending.
+The drawn blocks' own rows are in section 3. Every row not met yet, and every part not built yet, stands in signoff/pending with its reason. That run (commit 9886827, fresh clone in a folder whose path holds capitals, empty HOME, no shared/ beside it, so the lock check was not applicable, nothing else running) took 3,166 s of wall time and 21,318 s of user CPU time on 8 cores (measured with time), and ended SIGNOFF PASS for all six configurations. Every figure of the tables above that the earlier run on commit 5a9559f gave is the same in it at the precision shown; that run gave no figure for the two 40 us ramp rows at ss_cold, which then stopped at 60 us and now run to 70 us. A run of .ci/run on commit 681b5c5 before it failed in two ways, and both were mended: the top and no-load benches found no logic, because ngspice lowercased d_cosim's path in a clone whose path held capitals (design notes, section 4.8), and the drift bench's four runs up from 1.6 V passed its 10-minute time-out, which the run on 9886827 completed in at most 6.6 minutes each. Run times vary that much between whole runs on this machine, so each whole-circuit time-out now stands above the slowest run seen. CI is over the specification's 30-minute aim, which stands in signoff/pending.
 
-The simulation minutes of every bench in that run, from its run folders (records/ci_minutes.py, printed by `make check`), are given in the table below. Each run is one ngspice process on one core, so the minutes are CPU minutes; the runs of one check share the 8 cores side by side.
+The simulation minutes of every bench in that run, from its run folders (records/ci_minutes.py, printed by `make check`), are given in the table below. Each run is one ngspice process on one core, so the minutes are CPU minutes; the runs of one check share the 8 cores side by side. A run that sign-off stops at its time-out writes no file after it starts, so the table would count it as 0.0 minutes; no run of this CI run timed out.
 
 | configuration | bench | runs | minutes |
 |---|---|---|---|
-| shrydo | clock | 14 | 39.8 |
-| shrydo | clockdrift | 8 | 59.3 |
-| shrydo | disturb | 4 | 23.9 |
+| shrydo | clock | 14 | 40.5 |
+| shrydo | clockdrift | 8 | 48.3 |
+| shrydo | disturb | 4 | 23.7 |
 | shrydo | flow | 1 | 0.0 |
-| shrydo | logic | 1 | 0.1 |
-| shrydo | model | 4 | 26.5 |
-| shrydo | noload | 1 | 10.6 |
-| shrydo | phase | 16 | 2.0 |
-| shrydo | powerup | 6 | 54.9 |
-| shrydo | reenable | 4 | 34.6 |
+| shrydo | logic | 1 | 0.0 |
+| shrydo | model | 4 | 24.4 |
+| shrydo | noload | 1 | 13.5 |
+| shrydo | phase | 16 | 1.4 |
+| shrydo | powerup | 6 | 68.3 |
+| shrydo | reenable | 4 | 39.0 |
 | shrydo | reset | 1 | 0.0 |
-| shrydo | start | 14 | 11.6 |
-| shrydo | step | 14 | 12.6 |
-| shrydo | top | 4 | 44.0 |
-| shrydo | trim | 34 | 12.5 |
-| shrydo | vco | 1 | 2.9 |
-| shrydo_boost | boost_drive | 3 | 0.3 |
-| shrydo_core | core_rout | 3 | 0.6 |
-| shrydo_phase | phase | 12 | 3.9 |
-| shrydo_start | start | 3 | 4.7 |
-| shrydo_vco | trim | 3 | 2.3 |
-| all | | | 347.1 |
+| shrydo | start | 14 | 10.2 |
+| shrydo | step | 14 | 9.3 |
+| shrydo | top | 4 | 59.7 |
+| shrydo | trim | 34 | 9.0 |
+| shrydo | vco | 1 | 2.1 |
+| shrydo_boost | boost_drive | 3 | 0.2 |
+| shrydo_core | core_rout | 3 | 0.4 |
+| shrydo_phase | phase | 12 | 3.0 |
+| shrydo_start | start | 3 | 4.2 |
+| shrydo_vco | trim | 3 | 1.9 |
+| all | | | 359.1 |
 
 ## 3 Drawn blocks
 
